@@ -1,4 +1,85 @@
 Design notes
 ============
 
-No design failure has been recorded yet: the first cut of the leaf cells is in progress.
+Failures met while designing, with their cause and the fix taken. Figures are from the schematic.
+
+Clock generator
+---------------
+
+Complement lagging its phase
+   The first cut let p1b fall 0.12 ns after p1 at tt (0.157 ns at ss_cold). The pass gate that
+   matches the true path's extra inverter was too weak for the heavier p1b load. A 3/3 pass gate
+   and a 72 um final PMOS bring the worst skew of every complement to 0.024 ns at tt and 0.05 ns
+   at ss_cold (clkgen bench).
+
+Early phase lead near its ceiling
+   The lead of p1e and p2e over p1 and p2 was 0.77 ns at tt and 0.90 ns at ss_cold, close to the
+   1 ns limit. The lead chain's channel length was cut from 0.5 um to 0.4 um, which gives 0.60 ns
+   at tt and 0.81 ns at ss_hot, the slowest corner.
+
+Comparator clock lag
+   With doubled loads c1 rose 0.43 ns after p1e fell, close to the 0.5 ns aperture budget. The
+   comparator clock driver was doubled (2/4 then 8/16 um), which gives 0.24 ns at the estimated
+   load and 0.32 ns at twice that load.
+
+Low-VT PMOS below its shortest length
+   The first clkgen bench loaded p1eb and p2eb with pfet_01v8_lvt at L = 0.15 um, for which the
+   kit has no model bin (its shortest is 0.35 um). The replica loads use pfet_01v8 at 0.15 um.
+
+OTA family
+----------
+
+Standard-VT PMOS too weak
+   A pfet_01v8 at L = 0.5 um needs a source-gate voltage of 1.14 V at tt (1.26 V at ss_cold)
+   for 10 uA at W/L = 8, which leaves no headroom on a 1.71 V supply. Every PMOS in the signal
+   path is pfet_01v8_lvt.
+
+Cascode in triode at ff_hot
+   The first cut gave 60 to 62 dB at ff_hot because the first-stage cascodes left the triode
+   region too late. M3 and M4 were widened, the PMOS cascode gate was raised (MB3 at 2.5/1) and
+   M3, M4 and M5 were lengthened, which also lifted the gain at the ends of the swing at ss_hot
+   and ff_hot from about 65.5 dB to above 70 dB.
+
+Output common mode off its target
+   With the bias pin as the switched-capacitor reference, the output common mode sat 19 mV from
+   vcm at tt and 60 mV at ff_hot, because the current set by the first-stage loop did not match
+   the output sink at that gate voltage. A replica of the output sink (M9A, M9B) now makes the
+   reference node ``sense``, which brings the error to a few millivolts at every corner.
+
+Cascode bias with a zero-current state
+   Feeding the cascode bias only from the load gate allowed every branch to sit at zero current.
+   A small always-on device (MB6) on the cascode bias removes that state.
+
+Operating point far from the clocked state
+   The ota bench compares the output common mode of the operating point, with cmc held, against
+   the clocked transient. ota_s1 missed it by 102 mV and ota_s2 by 19 mV at tt, while ota_sq
+   met it. The sense branch that drives the first-stage load gate (M8 to M11) was not scaled
+   with the variant, so in ota_s1 it drove four times the gate load and the first stage had not
+   settled at the end of the amplify phase. The branch now repeats with the variant (four times
+   in ota_s1, twice in ota_s2), and every variant is within 10 mV at every corner.
+
+Phase margin at ff_hot
+   With the branch scaled, ota_s1 gave 57.9 deg and ota_sq 54.1 deg at ff_hot, where the poly
+   nulling resistor is at its low end. The nulling resistors were lengthened (ota_s1 14 to
+   18 um, ota_s2 14 to 22 um, ota_sq 22 to 30 um) and ota_sq's Miller capacitor raised from
+   0.30 to 0.35 pF. The worst margin over the four corners is now 62.9 deg (ota_s1, ff_hot).
+   The larger Miller capacitor costs ota_sq differential slew: 89 V/us at ss_cold against the
+   plan's 100 V/us budget, which no row holds. The settling bench will show whether it matters.
+
+Test benches
+------------
+
+Control-language substitution
+   In ngspice's control language ``$k[`` and ``$k.`` do not expand, so an ``alter`` of an AC
+   source silently did nothing and every AC run read zero. The ota bench writes ``{$k}``.
+
+Resistive feedback latched the operating point
+   A plain resistor from output to summing node let the operating point settle with an output
+   at 0.04 V and the input pair's tail off, because the common mode has positive feedback
+   through that path. The bench's DC path feeds back the differential output only, with the
+   summing-node common mode held at its clocked value.
+
+Unlike states compared
+   The first common-mode check compared a balanced operating point with a clocked state that
+   always carried a 0.8 V step. The stimulus now has a balanced cycle, and each operating point
+   is compared with the clocked cycle of the same output.

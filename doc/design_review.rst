@@ -60,8 +60,10 @@ yet says so, and its row stands in signoff/pending.
    * - R10
      - switched-capacitor CMFB node has no DC path in .op/.ac
      - high
-     - the ota bench clocks to steady state, then holds the CMFB node through 100 Mohm
-     - ota bench (not built yet)
+     - the ota bench clocks to steady state, then holds the CMFB node through 100 Mohm; a variant
+       whose operating-point output common mode is more than 10 mV from the clocked one prints 0
+       for its rows
+     - ota bench at every corner; it caught ota_s1 102 mV off at tt (see design notes)
    * - R11
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
@@ -70,10 +72,49 @@ yet says so, and its row stands in signoff/pending.
    * - R12
      - OTA gain falls at the swing ends
      - medium
-     - ota_dc_gain printed at both swing ends too; stage1 bench has D = +-1 pairs reaching +-0.75 V
-     - ota bench, stage1 bench
+     - ota_dc_gain is the worst of balance and +-0.4 V per side; stage1 bench has D = +-1 pairs
+       reaching +-0.75 V
+     - ota_dc_gain at every corner (worst 70.8 dB, ota_s1 at ss_hot); stage1 bench (cells not
+       built yet)
    * - R13
      - frame errors of 0 with nothing decoded; settling read at first entry
      - medium
      - 14 errors per missing frame; settling is the last exit from the band
      - pytest cases (not written yet)
+   * - R14
+     - settling stimulus moved the residue 0.52 V, not the 1.6 V of a full-scale input near fs/2
+     - high
+     - the settling stimulus adds +0.8 V after -0.8 V and -0.8 V after +0.8 V
+     - stage1_settling (bench written, stage cells not built yet)
+   * - R15
+     - ramp levels 8 codes apart never exercise stage 6 or the flash
+     - high
+     - ramp levels at the centres of codes round(255 i / 31); TEST levels unevenly spaced
+     - ramp_typical, test_frames (not built yet)
+   * - R16
+     - gain rows looked only at the middle of the OTA's swing
+     - medium
+     - stage-1 gain error is the worst of the D = 0, +1 and -1 regions; ota_dc_gain includes
+       both swing ends
+     - ota_dc_gain at every corner; stage1_gain_error (cells not built yet)
+   * - R17
+     - a swapped or stuck flash comparator costs at most 1 LSB on the ramp
+     - high
+     - the ramp counts stage-6 and flash decisions that contradict their input by over 75 mV
+     - ramp.decision_errors (not built yet)
+   * - R18
+     - nothing measures the thresholds of stages 2 to 6
+     - high
+     - a DC bench bisects every threshold of stages 2 to 6 and the flash
+     - thresholds bench (not built yet)
+   * - R19
+     - one figure serves three OTA variants, so a fault in ota_sq can hide
+     - medium
+     - the ota bench prints each variant's figures under the row's name and the worst with its
+       variant named; planted fault 1 halves ota_sq's Miller capacitor
+     - ota rows at every corner; fault miller_half (ota_sq's margin falls to 38 to 51 deg)
+   * - R20
+     - a comparator path lagging the MDAC by 7 ns passes every DC threshold bench
+     - high
+     - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
+     - comparator bench's aperture skew (not built yet)

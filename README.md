@@ -14,15 +14,66 @@ every stage's raw code on DOUT.
 
 ## Results
 
-No figure has been measured yet. The leaf cells are in design, and every row of the specification
-stands in signoff/pending with its reason.
+The converter does not convert yet. The amplifiers, their bias and the clock generator are
+designed; the stage front end, the logic and the model are not, and every row they hold stands in
+signoff/pending with its reason.
+
+Rows of the specification met so far, from `signoff run signoff/siacor.toml` on the schematic at
+tt, ss_cold, ss_hot and ff_hot. Each OTA variant is judged on its own.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.8 dB | ota_s1, ss_hot | schematic |
+| ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 62.9 deg | ota_s1, ff_hot | schematic |
+| ota_cm_phase_margin | >= 45 deg | 74.9 deg | ota_s1, ff_hot | schematic |
+| startup (output common mode 2 us after the supply ramp) | <= 50 mV | 10.8 mV | ota_s2, ss_hot | schematic |
+
+OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
+is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
+of a clocked transient.
+
+| figure | ota_s1 | ota_s2 | ota_sq | plan's budget |
+|---|---|---|---|---|
+| DC gain, worst of three points | 74.4 dB | 74.7 dB | 75.4 dB | >= 66 dB |
+| loop phase margin at beta 0.45 | 73.4 deg | 74.5 deg | 73.1 deg | >= 60 deg |
+| common-mode loop phase margin | 85.3 deg | 91.5 deg | 97.3 deg | >= 45 deg |
+| unity-gain frequency | 213 MHz | 222 MHz | 193 MHz | >= 150 MHz |
+| loop crossover | 98 MHz | 102 MHz | 95 MHz | |
+| differential slew | 134 V/us | 130 V/us | 106 V/us | >= 100 V/us |
+| supply current | 1.02 mA | 0.50 mA | 0.25 mA | <= 1.1, 0.6, 0.3 mA |
+| input capacitance per side (AC, at crossover) | 37 fF | 18 fF | 9 fF | |
+
+At ss_cold and ss_hot the differential slew of ota_sq is 89 and 91 V/us, below the plan's
+100 V/us budget, which no row holds; the settling bench will judge it once stage 1 exists.
+
+Clock generator at tt on its estimated switch loads, from
+`signoff sim signoff/siacor.toml clkgen --corner tt` on the schematic.
+
+| figure | tt | plan's budget |
+|---|---|---|
+| non-overlap of p1 and p2 | 1.80 ns | 1 to 3 ns |
+| early-phase lead (p1e, p2e) | 0.60 ns | 0.3 to 1 ns |
+| comparator clock lag after p1e falls | 0.24 ns | <= 0.5 ns |
+| worst complement skew | 0.025 ns | |
+| supply power | 0.13 mW | <= 1 mW |
+
+The same bench gives a non-overlap of 2.26 ns at ss_cold, 2.32 ns at ss_hot and 1.54 ns at
+ff_hot, with the early lead between 0.54 and 0.81 ns. The loads are an estimate from the stage-1
+switch sizes until the switch cells are final.
 
 ## Use
 
-The project needs ngspice 45, xschem, Icarus Verilog, the sky130A kit under $PDK_ROOT, and the
-`signoff` sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+The project needs ngspice 45, xschem, Icarus Verilog, the sky130A PDK under $PDK_ROOT, Python
+with numpy, scipy, matplotlib, pytest and cocotb, and the `signoff` sign-off command. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 | command | does |
 |---|---|
 | `make ramp` | the 32-step ramp through the whole converter at tt (not built yet) |
 | `make test` | pytest, then `signoff run signoff/siacor.toml` |
+
+`bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
+prints signoff/pending. One bench at one corner runs with
+`signoff sim signoff/siacor.toml ota --corner tt` (likewise `startup`, `clkgen`).
+
+Design notes are in doc/design_notes.rst and the design review table in doc/design_review.rst.
