@@ -46,6 +46,16 @@ of a clocked transient.
 At ss_cold and ss_hot the differential slew of ota_sq is 89 and 91 V/us, below the plan's
 100 V/us budget, which no row holds; the settling bench will judge it once stage 1 exists.
 
+The same benches were run once at the crossings of the specification's ranges, outside CI, with
+`signoff sim signoff/siacor.toml ota startup clkgen --corner C --at ...` on the schematic. Every
+row held.
+
+| crossing | worst DC gain | worst phase margin | worst CM margin | worst start-up CM error |
+|---|---|---|---|---|
+| ff, 1.71 V, 105 C | 68.8 dB | 63.1 deg | 75.0 deg | 12.4 mV |
+| ff, 1.89 V, -40 C | 76.8 dB | 67.7 deg | 81.2 deg | 4.0 mV |
+| ss, 1.89 V, -40 C | 77.9 dB | 69.1 deg | 95.9 deg | 4.6 mV |
+
 Clock generator at tt on its estimated switch loads, from
 `signoff sim signoff/siacor.toml clkgen --corner tt` on the schematic.
 
