@@ -11,11 +11,14 @@ all: netlists $(if $(wildcard rtl/siacor_logic.sv),logic) stimuli
 
 netlists: $(NETLISTS)
 
-# xschem leaves the top cell's .subckt lines commented out and adds .end
+# xschem leaves the top cell's .subckt line, its continuation lines and .ends commented out, and adds .end
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem --tcl 'set undo_type memory' $<
-	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); print; open = 1; next } \
+	     open && /^\*\+/ { sub(/^\*/, ""); print; next } \
+	     { open = 0 } /^\*\*\.ends/ { sub(/^\*\*/, "") } /^\.end$$/ { next } { print }' $@ > $@.tmp
+	mv $@.tmp $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
 logic: build/logic/siacor_logic.vvp
