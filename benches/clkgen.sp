@@ -12,28 +12,25 @@ rsig sig_s sig 25
 
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c2 vdda 0 clkgen
 
-* load estimate: stage-1 switch gates as in sw_s1, stage 2 at half and stages 3 to 6 at a
-* quarter of them, the encoder gates they clock, 20 fF of clock input per comparator (nine on c1,
-* six on c2) and 0.1 pF of wire on every net. The switch channels sit near vcm, so their
+* loads: the gates of sw_s1, sw_s2 and four sw_sq summed per phase net from their netlists,
+* 20 fF of clock input per comparator (nine on c1, six on c2) and 0.1 pF of wire on every net,
+* which also covers the otas' cmfb switches. The switch channels sit near vcm, so their
 * source and drain go to a 0.9 V source.
 *   net    lvt switch gates (um, L)              other gates
-*   p1     n 86 / 0.15                            encoder n 12, p 12
-*   p1b    p 452 / 0.35                           encoder n 3, p 18
+*   p1     n 146 / 0.15                           encoder n 12, p 12
+*   p1b    p 812 / 0.35                           encoder n 3, p 18
 *   p1e    n 90 / 0.15
-*   p1eb   p 180 / 0.35                           replica p 30 / 0.15
-*   p2     n 74 / 0.15                            encoder n 12, p 12
-*   p2b    p 368 / 0.35                           encoder n 3, p 18
+*   p1eb   p 360 / 0.35
+*   p2     n 114 / 0.15                           encoder n 12, p 12
+*   p2b    p 608 / 0.35                           encoder n 3, p 18
 *   p2e    n 60 / 0.15
-*   p2eb   p 120 / 0.35                           replica p 20 / 0.15
+*   p2eb   p 240 / 0.35
 *   c1, c2                                        comparators n 36, p 36 and n 24, p 24
 .subckt nsw g sd w=1 l=0.15 nf=1
 xm sd g sd 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf} ad={w*0.29/2} as={w*0.29/2} pd={w+0.58*nf} ps={w+0.58*nf} nrd={0.29/w} nrs={0.29/w}
 .ends
 .subckt psw g sd vdda w=1 l=0.35 nf=1
 xm sd g sd vdda sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={w*0.29/2} as={w*0.29/2} pd={w+0.58*nf} ps={w+0.58*nf} nrd={0.29/w} nrs={0.29/w}
-.ends
-.subckt pswr g sd vdda w=1 nf=1
-xm sd g sd vdda sky130_fd_pr__pfet_01v8 w={w} l=0.15 nf={nf} ad={w*0.29/2} as={w*0.29/2} pd={w+0.58*nf} ps={w+0.58*nf} nrd={0.29/w} nrs={0.29/w}
 .ends
 .subckt gate g vdda wn=1 wp=1 nf=1
 xn 0 g 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={wn*0.29/2} as={wn*0.29/2} pd={wn+0.58*nf} ps={wn+0.58*nf} nrd={0.29/wn} nrs={0.29/wn}
@@ -43,20 +40,18 @@ xp vdda g vdda vdda sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={wp*0.29/2}
 xc a 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends
 
-xl1 p1 sig nsw w=86 nf=18
+xl1 p1 sig nsw w=146 nf=29
 xl2 p1 vdda gate wn=12 wp=12 nf=3
-xl3 p1b sig vdda psw w=452 nf=90
+xl3 p1b sig vdda psw w=812 nf=162
 xl4 p1b vdda gate wn=3 wp=18 nf=3
 xl5 p1e sig nsw w=90 nf=18
-xl6 p1eb sig vdda psw w=180 nf=36
-xl7 p1eb sig vdda pswr w=30 nf=6
-xl8 p2 sig nsw w=74 nf=15
+xl6 p1eb sig vdda psw w=360 nf=72
+xl8 p2 sig nsw w=114 nf=23
 xl9 p2 vdda gate wn=12 wp=12 nf=3
-xl10 p2b sig vdda psw w=368 nf=74
+xl10 p2b sig vdda psw w=608 nf=122
 xl11 p2b vdda gate wn=3 wp=18 nf=3
 xl12 p2e sig nsw w=60 nf=12
-xl13 p2eb sig vdda psw w=120 nf=24
-xl14 p2eb sig vdda pswr w=20 nf=4
+xl13 p2eb sig vdda psw w=240 nf=48
 xl15 c1 vdda gate wn=36 wp=36 nf=9
 xl16 c2 vdda gate wn=24 wp=24 nf=6
 xw1 p1 wire
