@@ -15,11 +15,13 @@ WARMUP_CYCLES = 2
 
 
 def settling_schedule(cases=SETTLING_CASES):
-    """Cycles as (input volts, low-phase seconds): warm-up, then each case's two conversions."""
+    """Cycles as (input volts, low-phase seconds): warm-up, each case's two conversions, a closing one."""
     cycles = [(0.0, PERIOD / 2)] * WARMUP_CYCLES
     for previous, stepped in cases:
         cycles += [(previous, PERIOD / 2), (stepped, STRETCHED_LOW)]
-    return cycles
+
+    # a closing conversion, so that the last stretched amplify phase ends before the run does
+    return cycles + [(0.0, PERIOD / 2)]
 
 
 def clock_points(cycles):
@@ -57,7 +59,8 @@ def pwl(points, scale=""):
 
 def settling_include():
     cycles = settling_schedule()
-    stop = sum(PERIOD / 2 + low for _, low in cycles)
+    # stop inside the closing cycle's high phase, before its own amplify phase starts
+    stop = sum(PERIOD / 2 + low for _, low in cycles) - PERIOD / 2 - cycles[-1][1] + PERIOD / 4
     clock = clock_points(cycles)
     side = input_points(cycles)
     negative = [(t, -v) for t, v in side]

@@ -6,12 +6,13 @@ def test_stretched_cycle_lengths():
     clock = stimulus.clock_points(cycles)
     total = sum(stimulus.PERIOD / 2 + low for _, low in cycles)
     assert clock[-1][0] == total
-    assert cycles[-1] == (0.8, stimulus.STRETCHED_LOW)
+    assert cycles[-2] == (0.8, stimulus.STRETCHED_LOW)
+    assert cycles[-1][1] == stimulus.PERIOD / 2
 
 
 def test_input_holds_through_falling_edge():
     cycles = stimulus.settling_schedule([(-0.8, 0.26)])
     side = stimulus.input_points(cycles)
     # the stepped level is reached 1.5 ns after the last rising edge, per side half the differential
-    assert side[-1][1] == 0.13
-    assert side[-3][1] == -0.4
+    assert side[-3][1] == 0.13
+    assert side[-5][1] == -0.4
