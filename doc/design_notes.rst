@@ -83,3 +83,25 @@ Unlike states compared
    The first common-mode check compared a balanced operating point with a clocked state that
    always carried a 0.8 V step. The stimulus now has a balanced cycle, and each operating point
    is compared with the clocked cycle of the same output.
+
+Stage switch networks
+---------------------
+
+Input gate on-resistance swing at ss_cold
+   The first sw_s1 input transmission gate (10/0.15 NMOS with 60/0.35 PMOS, both low-VT)
+   swung 238 ohm over 0.5 to 1.3 V at ss_cold, with a 356 ohm peak at vcm, against the 150 ohm
+   budget. Both devices were doubled, which gives a 118 ohm swing and a sampling time constant
+   of 0.47 ns at ss_cold (sw_ron bench).
+
+Standard-VT device in the comparator path
+   The comparators' replica network used a standard-VT PMOS (10/0.15), the slow path that
+   design review R20 describes. The replica is now half an input gate, low-VT, on a quarter of
+   Cs + Cf, with a quarter of the top-plate switch in series, so its time constant equals the
+   MDAC's. A scratch run on a 4.9 MHz full-scale sine at its zero crossing put the replica
+   within 0.07 ns of the MDAC at tt and ss_cold.
+
+Clock loads grown past the clkgen estimate
+   The wider switches raised the gate load on p1b from 452 um to 812 um of low-VT PMOS, and
+   similarly on the other phases. The clkgen bench now sums its loads from the switch netlists.
+   The generator still meets its budgets at every corner (non-overlap 1.55 to 2.33 ns, early
+   lead 0.55 to 0.82 ns, complement skew under 0.07 ns), so its drivers were left as they are.

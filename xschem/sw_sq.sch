@@ -360,10 +360,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 950 0 1 {name=l73 sig_type=std_logic lab=vinp}
-C {devices/lab_pin.sym} 760 980 0 0 {name=l74 sig_type=std_logic lab=pse}
+C {devices/lab_pin.sym} 760 980 0 0 {name=l74 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 800 1010 0 1 {name=l75 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 800 980 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {replica tg at half an input tg on a quarter of Cs + Cf, so its rc matches; opens on pse with the top plates} 820 1020 0 0 0.15 0.15 {}
+T {replica tg at half an input tg on a quarter of Cs + Cf, so its rc matches. It opens on ps, after the comparators have latched, because opening on pse kicked the previous residue just as this stage sampled it} 820 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 980 0 0 {name=MP10
 L=0.35
 W=15
@@ -378,7 +378,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1010 0 1 {name=l77 sig_type=std_logic lab=vinp}
-C {devices/lab_pin.sym} 1100 980 0 0 {name=l78 sig_type=std_logic lab=pseb}
+C {devices/lab_pin.sym} 1100 980 0 0 {name=l78 sig_type=std_logic lab=psb}
 C {devices/lab_pin.sym} 1140 950 0 1 {name=l79 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 1140 980 0 1 {name=l80 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1200 0 0 {name=MN11
@@ -395,7 +395,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 1 {name=l81 sig_type=std_logic lab=vinn}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l82 sig_type=std_logic lab=pse}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l82 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=l83 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {as MN10} 140 1240 0 0 0.15 0.15 {}
@@ -413,7 +413,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1230 0 1 {name=l85 sig_type=std_logic lab=vinn}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l86 sig_type=std_logic lab=pseb}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l86 sig_type=std_logic lab=psb}
 C {devices/lab_pin.sym} 460 1170 0 1 {name=l87 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 460 1200 0 1 {name=l88 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1420 0 0 {name=MN12
