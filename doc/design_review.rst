@@ -16,12 +16,12 @@ yet says so, and its row stands in signoff/pending.
      - thermometer H/L read as B1B0 gives codes above 255
      - high
      - sw_* encode B1 = H, B0 = L and not H and drive the DAC from B1B0; the flash sends T[2:0]
-     - ramp_typical across full scale (not built yet)
+     - stage1 bench's dac_state_errors (0 at tt); ramp_typical across full scale (not built yet)
    * - R2
      - settling stimulus that barely moves the OTA
      - medium
      - settling bench steps +-0.8 V after -+0.8 V and +-0.26 V after both full-scale signs, amplify stretched to 1 us
-     - stage1_settling (bench written, cells not built yet)
+     - stage1_settling; six steps, worst 18.8 ns at tt
    * - R3
      - TEST frames never raised mid-frame
      - medium
@@ -51,12 +51,12 @@ yet says so, and its row stands in signoff/pending.
      - 20-sample 3-sigma estimate lands either side of 50 mV
      - medium
      - comparator budget abs(mean) + 3 sigma <= 38 mV
-     - 300-sample run outside CI (not run yet)
+     - comparator rows, 20 samples at every corner; the 300-sample run outside CI is not run yet
    * - R9
      - gain-error step at the limit is 2.4 mV
      - low
      - Cs/Cf budget 0.5 %; the stage1 bench prints the DAC gain from a D = +-1 pair
-     - stage1 bench, dac_gain
+     - stage1 bench's dac_gain (1.0007 at tt)
    * - R10
      - switched-capacitor CMFB node has no DC path in .op/.ac
      - high
@@ -68,24 +68,24 @@ yet says so, and its row stands in signoff/pending.
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
      - LVT input TG and top-plate switch; comparators through a replica of the sampling RC
-     - sw_ron bench at ss_cold (not built yet)
+     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture skew not measured yet
    * - R12
      - OTA gain falls at the swing ends
      - medium
      - ota_dc_gain is the worst of balance and +-0.4 V per side; stage1 bench has D = +-1 pairs
        reaching +-0.75 V
-     - ota_dc_gain at every corner (worst 70.8 dB, ota_s1 at ss_hot); stage1 bench (cells not
-       built yet)
+     - ota_dc_gain at every corner (worst 70.8 dB, ota_s1 at ss_hot); stage1_gain_error
    * - R13
      - frame errors of 0 with nothing decoded; settling read at first entry
      - medium
      - 14 errors per missing frame; settling is the last exit from the band
-     - pytest cases (not written yet)
+     - tests/test_settling.py (damped sine, first entry against last exit, truncated and garbled
+       files); frame errors not built yet
    * - R14
      - settling stimulus moved the residue 0.52 V, not the 1.6 V of a full-scale input near fs/2
      - high
      - the settling stimulus adds +0.8 V after -0.8 V and -0.8 V after +0.8 V
-     - stage1_settling (bench written, stage cells not built yet)
+     - stage1_settling at every corner
    * - R15
      - ramp levels 8 codes apart never exercise stage 6 or the flash
      - high
@@ -96,7 +96,7 @@ yet says so, and its row stands in signoff/pending.
      - medium
      - stage-1 gain error is the worst of the D = 0, +1 and -1 regions; ota_dc_gain includes
        both swing ends
-     - ota_dc_gain at every corner; stage1_gain_error (cells not built yet)
+     - ota_dc_gain at every corner; stage1_gain_error at every corner
    * - R17
      - a swapped or stuck flash comparator costs at most 1 LSB on the ramp
      - high

@@ -14,9 +14,10 @@ every stage's raw code on DOUT.
 
 ## Results
 
-The converter does not convert yet. The amplifiers, their bias and the clock generator are
-designed; the stage front end, the logic and the model are not, and every row they hold stands in
-signoff/pending with its reason.
+The converter does not convert yet. The amplifiers, their bias, the clock generator and the stage
+front end (switches, capacitor arrays, comparators, reference ladder) are designed; the whole
+converter, the logic and the model are not, and every row they hold stands in signoff/pending with
+its reason.
 
 Rows of the specification met so far, from `signoff run signoff/siacor.toml` on the schematic at
 tt, ss_cold, ss_hot and ff_hot. Each OTA variant is judged on its own.
@@ -27,6 +28,16 @@ tt, ss_cold, ss_hot and ff_hot. Each OTA variant is judged on its own.
 | ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 62.9 deg | ota_s1, ff_hot | schematic |
 | ota_cm_phase_margin | >= 45 deg | 74.9 deg | ota_s1, ff_hot | schematic |
 | startup (output common mode 2 us after the supply ramp) | <= 50 mV | 10.8 mV | ota_s2, ss_hot | schematic |
+| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 23.6 ns | ss_hot | schematic |
+| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 26.4 mV | ss_cold | schematic |
+| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -24.7 mV | ss_cold | schematic |
+
+stage1_gain_error (+-0.25 % under 20 mismatch samples) is met at tt (worst 0.17 %) and ss_hot
+(0.21 %) but not at ff_hot (0.38 %) or ss_cold, where one sample reads 112.9 %; it stays pending.
+At tt without mismatch the stage1 bench gives 0.069 %, 0.077 % and 0.076 % in the D = 0, +1 and
+-1 regions and a DAC gain of 1.0007 (`signoff sim signoff/siacor.toml stage1 --corner tt
+--samples 0`, schematic). The sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns
+sampling time constant at ss_cold.
 
 OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
 is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
@@ -61,15 +72,15 @@ Clock generator at tt on its estimated switch loads, from
 
 | figure | tt | plan's budget |
 |---|---|---|
-| non-overlap of p1 and p2 | 1.80 ns | 1 to 3 ns |
-| early-phase lead (p1e, p2e) | 0.60 ns | 0.3 to 1 ns |
+| non-overlap of p1 and p2 | 1.82 ns | 1 to 3 ns |
+| early-phase lead (p1e, p2e) | 0.61 ns | 0.3 to 1 ns |
 | comparator clock lag after p1e falls | 0.24 ns | <= 0.5 ns |
-| worst complement skew | 0.025 ns | |
-| supply power | 0.13 mW | <= 1 mW |
+| worst complement skew | 0.042 ns | |
+| supply power | 0.16 mW | <= 1 mW |
 
-The same bench gives a non-overlap of 2.26 ns at ss_cold, 2.32 ns at ss_hot and 1.54 ns at
-ff_hot, with the early lead between 0.54 and 0.81 ns. The loads are an estimate from the stage-1
-switch sizes until the switch cells are final.
+The same bench gives a non-overlap of 2.28 ns at ss_cold, 2.33 ns at ss_hot and 1.55 ns at
+ff_hot, with the early lead between 0.55 and 0.82 ns. Its loads are the gates of the six stages'
+switch networks, summed from their netlists.
 
 ## Use
 
@@ -84,6 +95,7 @@ line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 `bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
 prints signoff/pending. One bench at one corner runs with
-`signoff sim signoff/siacor.toml ota --corner tt` (likewise `startup`, `clkgen`).
+`signoff sim signoff/siacor.toml ota --corner tt` (likewise `startup`, `clkgen`, `comparator`,
+`stage1`, `settling`, `sw_ron`).
 
 Design notes are in doc/design_notes.rst and the design review table in doc/design_review.rst.
