@@ -105,3 +105,27 @@ Clock loads grown past the clkgen estimate
    similarly on the other phases. The clkgen bench now sums its loads from the switch netlists.
    The generator still meets its budgets at every corner (non-overlap 1.55 to 2.33 ns, early
    lead 0.55 to 0.82 ns, complement skew under 0.07 ns), so its drivers were left as they are.
+
+Comparator replica kicking the residue
+   With the replica input gates opening on pse, stage 2's gates opened on the same edge as its
+   own top-plate switch and kicked stage 1's residue by about 10 mV at 0.75 V just as stage 2
+   sampled it. The stage1 bench read gain errors of +1.25 to +1.36 % at tt, and a scratch run
+   with ideal capacitors changed nothing. The same charge left a pedestal on the replica's hold
+   capacitor, which moved both stage-1 thresholds about 48 mV toward zero (comparator bench,
+   tt). The replica input gates now open on ps, 0.6 ns after pse and after the comparators have
+   latched, so the comparators decide on the tracking replica and nothing is released onto a
+   held node. At tt the gain errors fell to 0.07 to 0.08 % and the threshold errors to 1.5 mV.
+
+Comparator
+----------
+
+Kickback on the replica capacitors
+   The first comparator (4/0.5 input pairs) gave threshold errors of +-70 mV at tt. Its
+   decision pulled the common mode of the 0.25 pF replica capacitors down by about 60 mV while
+   the ladder taps, on 2 pF, barely moved, and the other comparator's decision kicked the shared
+   input differentially. Low-VT inputs and cross-coupled dummies did not help. The input pairs
+   were cut to 2.4/0.5, which keeps the offset sigma at 10 mV (2/0.5 gave 11.3 mV).
+
+Reference decoupling at the low capacitor corner
+   The 53 x 53 um MIM gave 20.04 pF at the low capacitor corner, on the 20 pF budget. It is now
+   54 x 54 um (20.8 pF), and each tap has 35 x 35 um (2.19 pF).
