@@ -148,16 +148,16 @@ end
 let nonoverlap_p1p2_ns = 1e9 * (p2_rise - p1_fall)
 let nonoverlap_p2p1_ns = 1e9 * (p1_rise - p2_fall)
 let nonoverlap_ns = min(nonoverlap_p1p2_ns, nonoverlap_p2p1_ns)
-let p1e_lead_ns = 1e9 * (p1_fall - p1e_fall)
-let p2e_lead_ns = 1e9 * (p2_fall - p2e_fall)
-let early_lead_ns = min(p1e_lead_ns, p2e_lead_ns)
-let early_lead_max_ns = max(p1e_lead_ns, p2e_lead_ns)
+let p1e_advance_ns = 1e9 * (p1_fall - p1e_fall)
+let p2e_advance_ns = 1e9 * (p2_fall - p2e_fall)
+let early_advance_ns = min(p1e_advance_ns, p2e_advance_ns)
+let early_advance_max_ns = max(p1e_advance_ns, p2e_advance_ns)
 let p1e_rise_ns = 1e9 * (p1e_rise - p1_rise)
 let p2e_rise_ns = 1e9 * (p2e_rise - p2_rise)
 let c1_lag_ns = 1e9 * (c1_rise - p1e_fall)
 let c2_lag_ns = 1e9 * (c2_rise - p2e_fall)
-let c1_reset_lead_ns = 1e9 * (p1e_rise - c1_fall)
-let c2_reset_lead_ns = 1e9 * (p2e_rise - c2_fall)
+let c1_reset_advance_ns = 1e9 * (p1e_rise - c1_fall)
+let c2_reset_advance_ns = 1e9 * (p2e_rise - c2_fall)
 let p1b_skew_ns = 1e9 * max(abs(p1b_fall - p1_rise), abs(p1b_rise - p1_fall))
 let p2b_skew_ns = 1e9 * max(abs(p2b_fall - p2_rise), abs(p2b_rise - p2_fall))
 let p1eb_skew_ns = 1e9 * max(abs(p1eb_fall - p1e_rise), abs(p1eb_rise - p1e_fall))
@@ -170,16 +170,16 @@ let clkgen_power_mw = -1e3 * iavg * v(vdda_s)[0]
 echo "nonoverlap_p1p2_ns = $&nonoverlap_p1p2_ns"
 echo "nonoverlap_p2p1_ns = $&nonoverlap_p2p1_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
-echo "p1e_lead_ns = $&p1e_lead_ns"
-echo "p2e_lead_ns = $&p2e_lead_ns"
-echo "early_lead_ns = $&early_lead_ns"
-echo "early_lead_max_ns = $&early_lead_max_ns"
+echo "p1e_advance_ns = $&p1e_advance_ns"
+echo "p2e_advance_ns = $&p2e_advance_ns"
+echo "early_advance_ns = $&early_advance_ns"
+echo "early_advance_max_ns = $&early_advance_max_ns"
 echo "p1e_rise_ns = $&p1e_rise_ns"
 echo "p2e_rise_ns = $&p2e_rise_ns"
 echo "c1_lag_ns = $&c1_lag_ns"
 echo "c2_lag_ns = $&c2_lag_ns"
-echo "c1_reset_lead_ns = $&c1_reset_lead_ns"
-echo "c2_reset_lead_ns = $&c2_reset_lead_ns"
+echo "c1_reset_advance_ns = $&c1_reset_advance_ns"
+echo "c2_reset_advance_ns = $&c2_reset_advance_ns"
 echo "p1b_skew_ns = $&p1b_skew_ns"
 echo "p2b_skew_ns = $&p2b_skew_ns"
 echo "p1eb_skew_ns = $&p1eb_skew_ns"

@@ -1,7 +1,10 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and the fix taken. Figures are from the schematic.
+Failures met while designing, with their cause and the fix taken. Every figure is from the
+schematic. Unless a note says otherwise it comes from the bench of its section (clkgen, ota,
+sw_ron, stage1, comparator or settling, run with ``signoff sim`` at the corner named). Figures
+marked as scratch come from short decks run while designing, which are not kept in the project.
 
 Clock generator
 ---------------
@@ -12,13 +15,13 @@ Complement lagging its phase
    and a 72 um final PMOS bring the worst skew of every complement to 0.024 ns at tt and 0.05 ns
    at ss_cold (clkgen bench).
 
-Early phase lead near its ceiling
-   The lead of p1e and p2e over p1 and p2 was 0.77 ns at tt and 0.90 ns at ss_cold, close to the
-   1 ns limit. The lead chain's channel length was cut from 0.5 um to 0.4 um, which gives 0.60 ns
+Early phase advance near its ceiling
+   The advance of p1e and p2e over p1 and p2 was 0.77 ns at tt and 0.90 ns at ss_cold, close to the
+   1 ns limit. The advance chain's channel length was cut from 0.5 um to 0.4 um, which gives 0.60 ns
    at tt and 0.81 ns at ss_hot, the slowest corner.
 
 Comparator clock lag
-   With doubled loads c1 rose 0.43 ns after p1e fell, close to the 0.5 ns aperture budget. The
+   In a scratch deck with doubled loads c1 rose 0.43 ns after p1e fell, close to the 0.5 ns aperture budget. The
    comparator clock driver was doubled (2/4 then 8/16 um), which gives 0.24 ns at the estimated
    load and 0.32 ns at twice that load.
 
@@ -30,19 +33,19 @@ OTA family
 ----------
 
 Standard-VT PMOS too weak
-   A pfet_01v8 at L = 0.5 um needs a source-gate voltage of 1.14 V at tt (1.26 V at ss_cold)
+   In a scratch .op, a pfet_01v8 at L = 0.5 um needs a source-gate voltage of 1.14 V at tt (1.26 V at ss_cold)
    for 10 uA at W/L = 8, which leaves no headroom on a 1.71 V supply. Every PMOS in the signal
    path is pfet_01v8_lvt.
 
 Cascode in triode at ff_hot
-   The first cut gave 60 to 62 dB at ff_hot because the first-stage cascodes left the triode
+   The first cut gave 60 to 62 dB at ff_hot in scratch DC sweeps because the first-stage cascodes left the triode
    region too late. M3 and M4 were widened, the PMOS cascode gate was raised (MB3 at 2.5/1) and
    M3, M4 and M5 were lengthened, which also lifted the gain at the ends of the swing at ss_hot
    and ff_hot from about 65.5 dB to above 70 dB.
 
 Output common mode off its target
-   With the bias pin as the switched-capacitor reference, the output common mode sat 19 mV from
-   vcm at tt and 60 mV at ff_hot, because the current set by the first-stage loop did not match
+   With the bias pin as the switched-capacitor reference, a scratch clocked deck put the output
+   common mode 19 mV from vcm at tt and 60 mV at ff_hot, because the current set by the first-stage loop did not match
    the output sink at that gate voltage. A replica of the output sink (M9A, M9B) now makes the
    reference node ``sense``, which brings the error to a few millivolts at every corner.
 
@@ -104,7 +107,7 @@ Clock loads grown past the clkgen estimate
    The wider switches raised the gate load on p1b from 452 um to 812 um of low-VT PMOS, and
    similarly on the other phases. The clkgen bench now sums its loads from the switch netlists.
    The generator still meets its budgets at every corner (non-overlap 1.55 to 2.33 ns, early
-   lead 0.55 to 0.82 ns, complement skew under 0.07 ns), so its drivers were left as they are.
+   advance 0.55 to 0.82 ns, complement skew under 0.07 ns), so its drivers were left as they are.
 
 Comparator replica kicking the residue
    With the replica input gates opening on pse, stage 2's gates opened on the same edge as its
@@ -127,5 +130,5 @@ Kickback on the replica capacitors
    were cut to 2.4/0.5, which keeps the offset sigma at 10 mV (2/0.5 gave 11.3 mV).
 
 Reference decoupling at the low capacitor corner
-   The 53 x 53 um MIM gave 20.04 pF at the low capacitor corner, on the 20 pF budget. It is now
+   In a scratch deck the 53 x 53 um MIM gave 20.04 pF at the low capacitor corner, on the 20 pF budget. It is now
    54 x 54 um (20.8 pF), and each tap has 35 x 35 um (2.19 pF).

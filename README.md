@@ -73,13 +73,13 @@ Clock generator at tt on its estimated switch loads, from
 | figure | tt | plan's budget |
 |---|---|---|
 | non-overlap of p1 and p2 | 1.82 ns | 1 to 3 ns |
-| early-phase lead (p1e, p2e) | 0.61 ns | 0.3 to 1 ns |
+| early-phase advance (p1e, p2e) | 0.61 ns | 0.3 to 1 ns |
 | comparator clock lag after p1e falls | 0.24 ns | <= 0.5 ns |
 | worst complement skew | 0.042 ns | |
 | supply power | 0.16 mW | <= 1 mW |
 
 The same bench gives a non-overlap of 2.28 ns at ss_cold, 2.33 ns at ss_hot and 1.55 ns at
-ff_hot, with the early lead between 0.55 and 0.82 ns. Its loads are the gates of the six stages'
+ff_hot, with the early advance between 0.55 and 0.82 ns. Its loads are the gates of the six stages'
 switch networks, summed from their netlists.
 
 ## Use
