@@ -6,8 +6,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists logic stimuli test clean
-all: netlists $(if $(wildcard rtl/siacor_logic.sv),logic) stimuli
+.PHONY: all netlists logic stimuli ramp test clean
+all: netlists logic stimuli
 
 netlists: $(NETLISTS)
 
@@ -23,12 +23,16 @@ build/xschem/%.spice: xschem/%.sch
 
 logic: build/logic/siacor_logic.vvp
 
-build/logic/siacor_logic.vvp: rtl/siacor_logic.sv
+build/logic/siacor_logic.vvp: rtl/siacor_logic.sv rtl/siacor_logic_cosim.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s siacor_logic_cosim -o $@ $^
 
 stimuli:
 	$(PYTHON) -m siacor.stimulus
+
+# the main job: the whole converter's 32-step ramp at tt, each code against the ideal one
+ramp: all
+	signoff sim signoff/siacor.toml ramp --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -72,6 +72,24 @@ Phase margin at ff_hot
 Test benches
 ------------
 
+OTA outputs near ground after the operating point
+   In the aperture bench the first conversion after the operating point gave a residue near
+   0 V where +0.27 V was expected. ota_s1 leaves the operating point with its output common
+   mode at 0.037 V and recovers over about three cycles (0.75 V at 302 ns, 0.87 V at 802 ns).
+   A .nodeset on the outputs and a 1 Gohm hold on cmc did not help. The benches that use stage 1
+   start with two or more warm-up conversions.
+
+Empty read window taken as a decision
+   In the first thresholds deck the even stages' low read window lay past the end of the
+   transient, and the max/min test read the empty window as a valid decision, so s2, s4 and s6
+   low were pinned at the window edge without a bad count. The window now sits at 362 ns, and a
+   window with fewer than five points counts as bad.
+
+Control-language vector traps
+   ``$&vec[index]`` does not expand in ``alterparam`` or ``echo`` in ngspice 45, and
+   ``compose v values 0.2 -0.2`` reads the pair as the sum 0.2-0.2. The thresholds deck copies
+   each element to a scalar first and puts negative values in parentheses.
+
 Control-language substitution
    In ngspice's control language ``$k[`` and ``$k.`` do not expand, so an ``alter`` of an AC
    source silently did nothing and every AC run read zero. The ota bench writes ``{$k}``.
@@ -119,6 +137,18 @@ Comparator replica kicking the residue
    latched, so the comparators decide on the tracking replica and nothing is released onto a
    held node. At tt the gain errors fell to 0.07 to 0.08 % and the threshold errors to 1.5 mV.
 
+Replica faster than the MDAC at ss_cold
+   The aperture bench puts the stage-1 comparator path 0.464 ns behind the MDAC at tt, within
+   the 0.5 ns budget, but 0.745 ns behind at ss_cold. Scratch runs with the nodes saved split
+   the ss_cold figure into 0.34 ns from the replica, 0.19 ns from c1 rising after p1e falls and
+   0.22 ns from the latch's own aperture. The comparators read cinp, the replica capacitor's
+   bottom plate, which lags the source by 0.34 ns while the MDAC's Cs lags it by 0.68 ns,
+   because the replica's quarter top-plate switch sits on the far side of its capacitor and
+   adds nothing at the node the comparators read. The earlier check that found the replica
+   within 0.07 ns of the MDAC looked at the capacitor voltage, not at cinp. Moving the series
+   device to the input side of cinp is the fix proposed; it is not made yet, so the ss_cold
+   figure stands in signoff/pending.
+
 Comparator
 ----------
 
@@ -128,6 +158,13 @@ Kickback on the replica capacitors
    the ladder taps, on 2 pF, barely moved, and the other comparator's decision kicked the shared
    input differentially. Low-VT inputs and cross-coupled dummies did not help. The input pairs
    were cut to 2.4/0.5, which keeps the offset sigma at 10 mV (2/0.5 gave 11.3 mV).
+
+Thresholds of stages 3 to 6 pushed outward
+   The thresholds bench finds stage 2 within 1.5 mV of +-0.2 V at tt and the flash within
+   1.5 mV, but stages 3 to 6 10 to 13.5 mV outward (19.5 to 23.5 mV at ss_cold). The likely
+   cause, not yet confirmed by its own run, is the same comparator kicking a replica capacitor
+   half the size of stage 2's (about 62 fF against 125 fF in sw_sq). The row of 50 mV holds,
+   but with a comparator sigma near 10 mV a mismatch run at ss_cold would be close to it.
 
 Reference decoupling at the low capacitor corner
    In a scratch deck the 53 x 53 um MIM gave 20.04 pF at the low capacitor corner, on the 20 pF budget. It is now

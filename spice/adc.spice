@@ -1,4 +1,4 @@
-* analog top: six mdac stages, flash, reference ladder, bias, clock generator
+* analog top: six mdac stages, flash, reference ladder, bias and clock generator
 
 .include stage1.spice
 .include stage2.spice

@@ -148,12 +148,12 @@ def test_row_cut_short_fails(tmp_path):
     lines = path.read_text().splitlines()
     half = len(lines) // 2
     path.write_text("\n".join(lines[:half] + [lines[half][:20]]) + "\n")
-    with pytest.raises(settling.SettlingError, match="wrong length"):
+    with pytest.raises(settling.DataError, match="wrong length"):
         settling.judge(tmp_path)
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    with pytest.raises(settling.SettlingError, match="missing"):
+    with pytest.raises(settling.DataError, match="missing"):
         settling.judge(tmp_path)
     assert settling.main(["--dir", str(tmp_path)]) == 1
     assert "settle_ns" not in capsys.readouterr().out
@@ -164,12 +164,12 @@ def test_garbled_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[1000] = lines[1000].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(settling.SettlingError):
+    with pytest.raises(settling.DataError):
         settling.judge(tmp_path)
 
 
 @pytest.mark.parametrize("case", ["wrdata_text_in_row.txt", "wrdata_time_backwards.txt", "wrdata_short_row.txt"])
 def test_foreign_or_broken_files_fail(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / settling.DATA_FILE)
-    with pytest.raises(settling.SettlingError):
+    with pytest.raises(settling.DataError):
         settling.judge(tmp_path)

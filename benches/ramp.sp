@@ -1,0 +1,43 @@
+whole converter: 32-step ramp, then test frames
+
+.include $ROOT/spice/siacor.spice
+
+* supplies, reference, bias
+vdda vdda_s 0 {vdd}
+rdda vdda_s vdda 0.5
+vddd vddd_s 0 {vddd}
+rddd vddd_s vddd 0.5
+vcm_s vcm_s 0 0.9
+rcm vcm_s vcm 25
+vrp_s vrp_s 0 1.3
+rrp vrp_s vrefp 25
+vrn_s vrn_s 0 0.5
+rrn vrn_s vrefn 25
+iib 0 ibias 10u
+
+* clock, input levels, reset and test from siacor.stimulus
+vclk clk_s 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+rclk clk_s clk 50
+.include $ROOT/benches/generated/ramp_stimulus.spice
+.csparam tstop = {ramp_stop}
+rinp vinp_s vinp 100
+rinn vinn_s vinn 100
+rrst rst_s rst_n 50
+rtest test_s test 50
+
+* a 1e-3 relative tolerance keeps the 54 cycles near 15 minutes on one thread; 1 LSB is 6.25 mV
+.option reltol=1e-3
+
+xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor
+
+.control
+set wr_singlescale
+set wr_vecnames
+save dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.p1e xdut.xadc.p2e
+tran 1n $&tstop
+let x6 = v(xdut.xadc.r5p) - v(xdut.xadc.r5n)
+let x7 = v(xdut.xadc.r6p) - v(xdut.xadc.r6n)
+wrdata ramp.txt dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 x6 x7 xdut.xadc.p1e xdut.xadc.p2e
+.endc
+.end
