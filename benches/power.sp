@@ -26,6 +26,9 @@ vrst rst_s 0 pwl(0 0 270n 0 270.5n {vddd})
 rrst rst_s rst_n 50
 rtest test 0 50
 
+* average power needs no tighter tolerance than 1e-3, which halves the run
+.option reltol=1e-3
+
 .csparam supply_a = {vdd}
 .csparam supply_d = {vddd}
 
@@ -34,7 +37,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 
 .control
 save vdda vddd vdda_s vddd_s
-tran 0.1n 1.1u
+tran 1n 1.1u
 
 * average over eight periods once the pipeline is full
 let ia = (v(vdda_s) - v(vdda)) / 0.5

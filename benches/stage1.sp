@@ -38,6 +38,12 @@ xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vdda 0 bias
 xs1 vinp vinn r1p r1n vcm vrefp vrefn t5 t3 ib1 b1_1 b0_1 p1 p1b p1e p1eb p2 p2b c1 vdda 0 stage1
 xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c2 vdda 0 stage2
 
+* cmfb start
+* The switched-capacitor CMFB has no DC path, so the operating point can leave an output common
+* mode near ground that needs five or more cycles to recover (ss_cold). Hold the outputs on vcm and
+* cmc near its settled level (0.65 V at ff_hot, 0.77 V at ss_cold) for the operating point only.
+.ic v(r1p)=0.9 v(r1n)=0.9 v(xs1.xota.cmc)=0.7 v(r2p)=0.9 v(r2n)=0.9 v(xs2.xota.cmc)=0.7
+
 .control
 save vinp_s vinn_s r1p r1n vrefp vrefn p1e p2e b1_1 b0_1
 tran 0.1n 812n
@@ -47,6 +53,9 @@ let res = v(r1p) - v(r1n)
 let vref = v(vrefp) - v(vrefn)
 
 * source input at stage 1's sampling instant, residue and bits at stage 2's
+* The residue is read 0.2 ns before p2e crosses half supply. The p2e edge itself kicks stage 1's
+* output by up to 3 mV within 50 ps, and a reading inside that edge depends on where the
+* time step falls.
 let ts2 = -1
 let ts3 = -1
 let ts4 = -1
@@ -86,18 +95,35 @@ if lag2 < 40n or lag2 > 60n or lag7 < 40n or lag7 > 60n
   quit 1
 end
 
+* residue instants, still ahead of the edge
+let tq2 = tr2 - 0.2n
+let tq3 = tr3 - 0.2n
+let tq4 = tr4 - 0.2n
+let tq5 = tr5 - 0.2n
+let tq6 = tr6 - 0.2n
+let tq7 = tr7 - 0.2n
+let vedge = 0.9 * vdd_half * 2
+let e2 = -1
+let e7 = -1
+meas tran e2 find v(p2e) at=$&tq2
+meas tran e7 find v(p2e) at=$&tq7
+if e2 < vedge or e7 < vedge
+  echo "error: p2e had started to fall at a residue instant"
+  quit 1
+end
+
 meas tran v2 find vind at=$&ts2
 meas tran v3 find vind at=$&ts3
 meas tran v4 find vind at=$&ts4
 meas tran v5 find vind at=$&ts5
 meas tran v6 find vind at=$&ts6
 meas tran v7 find vind at=$&ts7
-meas tran r2 find res at=$&tr2
-meas tran r3 find res at=$&tr3
-meas tran r4 find res at=$&tr4
-meas tran r5 find res at=$&tr5
-meas tran r6 find res at=$&tr6
-meas tran r7 find res at=$&tr7
+meas tran r2 find res at=$&tq2
+meas tran r3 find res at=$&tq3
+meas tran r4 find res at=$&tq4
+meas tran r5 find res at=$&tq5
+meas tran r6 find res at=$&tq6
+meas tran r7 find res at=$&tq7
 meas tran h2 find v(b1_1) at=$&tr2
 meas tran h3 find v(b1_1) at=$&tr3
 meas tran h4 find v(b1_1) at=$&tr4

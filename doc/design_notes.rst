@@ -79,6 +79,34 @@ OTA outputs near ground after the operating point
    A .nodeset on the outputs and a 1 Gohm hold on cmc did not help. The benches that use stage 1
    start with two or more warm-up conversions.
 
+Stage-1 gain error read from a broken start
+   With 20 mismatch samples the stage1 bench read 0.27 to 0.66 % at ss_cold, one sample at
+   112.9 %. The operating point failed gmin stepping and left ota_s1's output common mode near
+   0 V, and the CMFB only halves that error each cycle, so in the first measured conversion the
+   output common mode was still 0.37 to 0.50 V and the OTA was out of its loop. The comparators
+   decided correctly. An .ic now holds the stage outputs at 0.9 V and each OTA's cmc at 0.7 V
+   for the operating point only, and the sample reads +0.086 %.
+
+Residue read inside the sampling edge
+   The stage1 bench read the residue where p2e crosses half supply. That 35 ps edge kicks stage
+   1's output by 1 to 3 mV while it falls, so the reading depended on where the time step
+   landed. It gave the old -0.33 % at ss_cold for D = 0, doubled the ff_hot error to 0.24 to
+   0.38 %, and explained the 0.07 % seen at tt. The residue is now read 0.2 ns before the
+   crossing, and the bench fails if p2e has already started to fall there. The kick itself is
+   stage 2's sampling error and no longer counts in the row. A scratch estimate without mismatch
+   puts what stage 2 holds about 0.07 % further out at ff_hot (-0.19 % in the outer regions).
+   After both fixes the worst sample is -0.166 % at ff_hot (stage1 bench, 20 samples). Without
+   mismatch ff_hot gives -0.063, -0.125 and -0.117 % in the D = 0, +1 and -1 regions, about
+   -0.04 % of it from the OTA's finite gain and the rest from a sampling error that grows with
+   the cube of the input, traced in scratch runs to the top-plate switch's charge.
+
+Capacitor mismatch of the kit
+   The combined models that signoff loads give cap_mim_m3_1 an area mismatch of 0.47 % over the
+   square root of the unit area in um2. A scratch AC deck of 200 groups of four and four 7.755 um
+   units gave sigma(Cs/Cf) = 0.040 %, close to the plan's 0.042 %, and the spread seen per region
+   (0.018 to 0.023 % of gain) agrees. The 2.8 % figure read earlier is in the libs.tech/ngspice
+   model, which signoff does not load.
+
 Empty read window taken as a decision
    In the first thresholds deck the even stages' low read window lay past the end of the
    transient, and the max/min test read the empty window as a valid decision, so s2, s4 and s6

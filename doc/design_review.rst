@@ -16,7 +16,8 @@ yet says so, and its row stands in signoff/pending.
      - thermometer H/L read as B1B0 gives codes above 255
      - high
      - sw_* encode B1 = H, B0 = L and not H and drive the DAC from B1B0; the flash sends T[2:0]
-     - stage1 bench's dac_state_errors (0 at tt); ramp_typical across full scale (not built yet)
+     - stage1 bench's dac_state_errors (0 at tt); ramp_typical across full scale; logic bench
+       bubble cases (not built yet)
    * - R2
      - settling stimulus that barely moves the OTA
      - medium
@@ -26,12 +27,14 @@ yet says so, and its row stands in signoff/pending.
      - TEST frames never raised mid-frame
      - medium
      - levels keep stepping while TEST rises in the middle of a frame
-     - test_frames (not built yet)
+     - test_frames: the ramp bench raises TEST between the edge that shows the last ramp code
+       and the next one, while levels keep stepping; tests/test_ramp.py checks that the rise falls
+       mid-frame
    * - R4
      - logic in d_cosim draws no VDDD current
      - medium
      - supply_power from its own bench with the synthesised netlist on transistors
-     - supply_power (pending)
+     - power bench; supply_power stays pending while VDDD draws nothing (logic in d_cosim)
    * - R5
      - sign-off CPU time past budget
      - high
@@ -51,7 +54,8 @@ yet says so, and its row stands in signoff/pending.
      - 20-sample 3-sigma estimate lands either side of 50 mV
      - medium
      - comparator budget abs(mean) + 3 sigma <= 38 mV
-     - comparator rows, 20 samples at every corner; the 300-sample run outside CI is not run yet
+     - comparator rows, 20 samples at every corner; the 300-sample run outside CI is not run
+       (about 14 CPU-hours a corner with the present bench)
    * - R9
      - gain-error step at the limit is 2.4 mV
      - low
@@ -68,7 +72,8 @@ yet says so, and its row stands in signoff/pending.
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
      - LVT input TG and top-plate switch; comparators through a replica of the sampling RC
-     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture skew not measured yet
+     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture bench (0.464 ns at
+       tt, 0.745 ns at ss_cold, pending)
    * - R12
      - OTA gain falls at the swing ends
      - medium
@@ -80,7 +85,8 @@ yet says so, and its row stands in signoff/pending.
      - medium
      - 14 errors per missing frame; settling is the last exit from the band
      - tests/test_settling.py (damped sine, first entry against last exit, truncated and garbled
-       files); frame errors not built yet
+       files); tests/test_ramp.py (empty capture, capture shifted by one cycle, one flipped frame
+       bit, truncated, garbled and missing files)
    * - R14
      - settling stimulus moved the residue 0.52 V, not the 1.6 V of a full-scale input near fs/2
      - high
@@ -90,7 +96,8 @@ yet says so, and its row stands in signoff/pending.
      - ramp levels 8 codes apart never exercise stage 6 or the flash
      - high
      - ramp levels at the centres of codes round(255 i / 31); TEST levels unevenly spaced
-     - ramp_typical, test_frames (not built yet)
+     - ramp_typical, test_frames; tests/test_ramp.py checks that the TEST levels carry every
+       stage-6 code and flash count of an ideal converter
    * - R16
      - gain rows looked only at the middle of the OTA's swing
      - medium
@@ -101,12 +108,14 @@ yet says so, and its row stands in signoff/pending.
      - a swapped or stuck flash comparator costs at most 1 LSB on the ramp
      - high
      - the ramp counts stage-6 and flash decisions that contradict their input by over 75 mV
-     - ramp.decision_errors (not built yet)
+     - ramp_decision_errors, a row of the project's own at every corner; tests/test_ramp.py
+       plants a stuck stage-6 bit that the frames cannot see
    * - R18
      - nothing measures the thresholds of stages 2 to 6
      - high
      - a DC bench bisects every threshold of stages 2 to 6 and the flash
-     - thresholds bench (not built yet)
+     - stage_thresholds, a row of the project's own at tt (worst 13.5 mV, stage 3); a scratch
+       copy with stage 2 on t6/t2 and a swapped middle flash comparator printed 999
    * - R19
      - one figure serves three OTA variants, so a fault in ota_sq can hide
      - medium
@@ -117,4 +126,5 @@ yet says so, and its row stands in signoff/pending.
      - a comparator path lagging the MDAC by 7 ns passes every DC threshold bench
      - high
      - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
-     - comparator bench's aperture skew (not built yet)
+     - aperture_skew, a row of the project's own at tt (0.464 ns); the ss_cold figure
+       (0.745 ns) stands in signoff/pending
