@@ -38,5 +38,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/siacor.toml
 
+include flow/gates.mk
+
 clean:
 	rm -rf build
