@@ -31,6 +31,14 @@ rtest test_s test 50
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor
 
+* the switched-capacitor cmfb has no dc path, so the operating point can leave the stage outputs
+* near ground; start them at vcm and each cmc near its settled level
+.ic v(xdut.xadc.r1p)=0.9 v(xdut.xadc.r1n)=0.9 v(xdut.xadc.r2p)=0.9 v(xdut.xadc.r2n)=0.9
++ v(xdut.xadc.r3p)=0.9 v(xdut.xadc.r3n)=0.9 v(xdut.xadc.r4p)=0.9 v(xdut.xadc.r4n)=0.9
++ v(xdut.xadc.r5p)=0.9 v(xdut.xadc.r5n)=0.9 v(xdut.xadc.r6p)=0.9 v(xdut.xadc.r6n)=0.9
++ v(xdut.xadc.xs1.xota.cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
++ v(xdut.xadc.xs4.xota.cmc)=0.7 v(xdut.xadc.xs5.xota.cmc)=0.7 v(xdut.xadc.xs6.xota.cmc)=0.7
+
 .control
 set wr_singlescale
 set wr_vecnames
