@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
 .PHONY: all netlists logic stimuli ramp test clean
-all: netlists logic stimuli
+all: netlists logic gates stimuli
 
 netlists: $(NETLISTS)
 

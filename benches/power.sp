@@ -1,6 +1,7 @@
-whole converter: supply power with a full-scale input near fs/2
+whole converter: supply power with a full-scale input near fs/2, the logic on transistors
 
-.include $ROOT/spice/siacor.spice
+.include $ROOT/spice/siacor_gates.spice
+.include $ROOT/build/logic/siacor_logic_gates.spice
 
 * supplies, reference, bias
 vdda vdda_s 0 {vdd}
@@ -22,37 +23,114 @@ vinp vinp_s vcm_s sin(0 0.39 4.84375meg)
 vinn vinn_s vcm_s sin(0 -0.39 4.84375meg)
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
-vrst rst_s 0 pwl(0 0 270n 0 270.5n {vddd})
-rrst rst_s rst_n 50
 rtest test 0 50
 
-* average power needs no tighter tolerance than 1e-3, which halves the run
+* reset clears every flop from the start and is released before the second rising edge, so
+* dout carries codes from 600 ns
+vrst rst_s 0 pwl(0 0 20n 0 20.5n {vddd})
+rrst rst_s rst_n 50
+
+* dout loads of 20 fF, the load the logic's constraints assume, as kit mim capacitors
+xload7 dout7 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload6 dout6 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload5 dout5 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload4 dout4 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload3 dout3 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload2 dout2 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload1 dout1 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xload0 dout0 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
+* average power needs no tighter tolerance than 1e-3
 .option reltol=1e-3
 
 .csparam supply_a = {vdd}
 .csparam supply_d = {vddd}
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor_gates
+
+* the operating point with the gates in place needs gmin stepping that costs as much as the whole
+* transient, so the run starts from uic with reset low; the stage outputs start at vcm and each cmc
+* near its settled level, and the analog side has settled long before the window at 0.6 us
+.ic v(xdut.xadc.r1p)=0.9 v(xdut.xadc.r1n)=0.9 v(xdut.xadc.r2p)=0.9 v(xdut.xadc.r2n)=0.9
++ v(xdut.xadc.r3p)=0.9 v(xdut.xadc.r3n)=0.9 v(xdut.xadc.r4p)=0.9 v(xdut.xadc.r4n)=0.9
++ v(xdut.xadc.r5p)=0.9 v(xdut.xadc.r5n)=0.9 v(xdut.xadc.r6p)=0.9 v(xdut.xadc.r6n)=0.9
++ v(xdut.xadc.xs1.xota.cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
++ v(xdut.xadc.xs4.xota.cmc)=0.7 v(xdut.xadc.xs5.xota.cmc)=0.7 v(xdut.xadc.xs6.xota.cmc)=0.7
 
 .control
-save vdda vddd vdda_s vddd_s
-tran 1n 1.1u
+save vdda#branch vddd#branch dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 1n 1u uic
 
-* average over eight periods once the pipeline is full
-let ia = (v(vdda_s) - v(vdda)) / 0.5
-let id = (v(vddd_s) - v(vddd)) / 0.5
-meas tran qa integ ia from=0.3u to=1.1u
-meas tran qd integ id from=0.3u to=1.1u
-let analog = 1000 * qa * supply_a / 0.8u
-let digital = 1000 * qd * supply_d / 0.8u
-echo "analog_mw = $&analog"
-echo "digital_mw = $&digital"
-if abs(qd / 0.8u) < 1u
-  echo "check failed: VDDD draws no current, so the logic is not simulated on transistors and supply_mw is not printed"
+* a failed integral reads zero and a failed find keeps its last value, so a charge must be
+* positive and each level starts at -1 v; the measures' own lines go to /dev/null, so that only
+* figures reach the log
+let qa = -1
+let qd = -1
+let ia = -vdda#branch
+let id = -vddd#branch
+meas tran qa integ ia from=0.6u to=1u > /dev/null
+meas tran qd integ id from=0.6u to=1u > /dev/null
+
+* dout at mid-period after four rising edges, each bit a valid level
+let changes = 0
+let invalid = 0
+let previous = -1
+foreach instant 650n 750n 850n 950n
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = -1
+    meas tran level find v(dout$bit) at=$instant > /dev/null
+    if level > 0.8 * supply_d
+      let code = code + weight
+    else
+      if level > 0.2 * supply_d
+        let invalid = invalid + 1
+      end
+    end
+    if level < -0.5
+      let invalid = invalid + 1
+    end
+    let weight = 2 * weight
+  end
+  if previous >= 0
+    if code <> previous
+      let changes = changes + 1
+    end
+  end
+  let previous = code
+  echo "dout reads $&code at $instant"
+end
+echo "dout_changes = $&changes"
+
+* averages over four whole periods once dout carries codes
+if qa <= 0
+  echo "check failed: the vdda charge was not measured"
 else
-  let total = analog + digital
-  echo "supply_mw = $&total"
+  let analog = 1000 * qa * supply_a / 0.4u
+  echo "analog_mw = $&analog"
+end
+if qd <= 0
+  echo "check failed: the vddd charge was not measured"
+else
+  let digital = 1000 * qd * supply_d / 0.4u
+  echo "digital_mw = $&digital"
+end
+
+if qa <= 0 or qd <= 0
+  echo "check failed: supply_mw is not printed without both supplies"
+else
+  if abs(qd / 0.4u) < 1u
+    echo "check failed: VDDD draws no current, so the logic is not simulated on transistors and supply_mw is not printed"
+  else
+    if invalid > 0 or changes < 2
+      echo "check failed: dout is not a changing code, so the logic is not working and supply_mw is not printed"
+    else
+      let total = analog + digital
+      echo "supply_mw = $&total"
+    end
+  end
 end
 .endc
 .end
