@@ -34,22 +34,25 @@ yet says so, and its row stands in signoff/pending.
      - logic in d_cosim draws no VDDD current
      - medium
      - supply_power from its own bench with the synthesised netlist on transistors
-     - power bench; supply_power stays pending while VDDD draws nothing (logic in d_cosim)
+     - supply_power from the power bench, the logic's gate netlist on VDDD (4.86 mW at tt); the
+       bench fails when VDDD draws under 1 uA
    * - R5
      - sign-off CPU time past budget
      - high
      - short benches, 200 CPU-minutes in all, 15 minutes a run
-     - per-bench time table (not measured yet)
+     - doc/cpu_time.rst: about 320 CPU-minutes and a 16-minute ramp run, so the budget is not
+       met
    * - R6
      - swapped Cs/Cf units leave LVS isomorphic
      - high
      - the layout fault wires a Cf+ bottom plate to the Cs+ net
-     - lvs fault (layout not started)
+     - lvs fault (layout not started; fault_lvs_cf_unit stands in signoff/pending)
    * - R7
      - ladder current shortens VREFP - VREFN by up to 2.8 mV
      - medium
      - the model takes the reference from refnet's operating point; the stage1 bench reads it at the pins
-     - model_agreement (not built yet)
+     - the model prints the reference it took from refnet (0.7983 V at tt); model_agreement at
+       every corner
    * - R8
      - 20-sample 3-sigma estimate lands either side of 50 mV
      - medium
