@@ -50,9 +50,9 @@ planted faults included.
      - 1
      - 5
    * - ramp
-     - 15.9 (16.6 at ss_cold)
+     - 15.9 (17.1 at ss_hot)
      - 4
-     - 65
+     - 66
    * - power
      - 7.0
      - 1

@@ -26,8 +26,8 @@ at each corner.
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | ramp |
-| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | tt, ss_cold (ss_hot, ff_hot pending) | ramp |
-| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | tt, ss_cold | ramp |
+| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | ramp |
+| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | ramp |
 | stage1_gain_error (20 samples) | +-0.25 % | -0.166 % | ff_hot | stage1 |
 | stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 23.6 ns | ss_hot | settling |
 | ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.8 dB | ota_s1, ss_hot | ota |
@@ -48,7 +48,7 @@ at each corner.
 | logic_route (violations after detailed routing) | 0 | 0 | | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 13.5 mV | stage 3, tt | thresholds |
 | aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.464 ns | tt | aperture |
-| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | tt, ss_cold | ramp |
+| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | ramp |
 
 The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs of this
 landing's circuits, at every corner that the row names; the CI run of the landing repeats them.
@@ -64,7 +64,6 @@ Not met, and listed in signoff/pending:
 
 - The aperture skew is 0.745 ns at ss_cold against the plan's 0.5 ns. The comparators' replica
   tracks the input faster than the MDAC there (see doc/design_notes.rst); its own row holds tt.
-- The ramp rows at ss_hot and ff_hot had not finished when this was written.
 - Stage 1 is not drawn, so no row is yet judged on an extracted layout.
 
 ### Stage 1 at tt
@@ -102,10 +101,10 @@ The flash's thresholds at +0.4, 0 and -0.4 V are within 1.5 mV. At ss_cold stage
 ### Whole converter
 
 The ramp bench converts the centres of codes round(255 i / 31), i = 0 to 31, one a cycle, then
-raises TEST in the middle of a frame while six more levels step unevenly. At tt and at ss_cold
-every one of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames
-decode with no differing bit, and no stage-6 or flash decision contradicts its input. `make
-ramp` prints the codes. A run takes about 16 CPU-minutes.
+raises TEST in the middle of a frame while six more levels step unevenly. At every corner each
+of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames decode with
+no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
+codes. A run takes 16 to 17 CPU-minutes.
 
 OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
 is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
