@@ -32,7 +32,8 @@ stimuli:
 
 # the main job: the whole converter's 32-step ramp at tt, each code against the ideal one
 ramp: all
-	signoff sim signoff/siacor.toml ramp --corner tt
+	signoff sim signoff/siacor.toml ramp --corner tt --out build/ramp
+	@cat build/ramp/spec/ramp/tt/post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -106,6 +106,11 @@ of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six fra
 no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
 codes. A run takes 16 to 17 CPU-minutes.
 
+![32-step ramp at tt](doc/ramp_tt.png)
+
+The plot is drawn by `python3 -m siacor.plots` from the ramp bench's run folder at tt
+(`signoff sim signoff/siacor.toml ramp --corner tt`, schematic).
+
 OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
 is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
 of a clocked transient.
