@@ -72,6 +72,37 @@ Phase margin at ff_hot
 Test benches
 ------------
 
+Whole-converter ramp past the run limit
+   The first ramp deck ran at the project's relative tolerance of 1e-4 with a 0.1 ns print step,
+   which ngspice also takes as its largest time step. It had not ended after signoff's 30 minutes
+   at tt. Scratch runs of the first 300 ns put a 1 ns step at 30 % less time and a tolerance of
+   1e-3 at half again; KLU and Gear integration were slower. The ramp and power decks use 1e-3
+   and a 1 ns step, and the ramp takes 16 to 17 minutes at every corner with every code exact.
+
+Stage bits probed under the wrong name
+   The second ramp run saved xdut.xadc.b1_1, which does not exist. The stage bits are ports of
+   the analog top, so they carry the macro's names (xdut.b1_1), while nets inside it (residues,
+   p1e, p2e) keep the longer path. The post script names the two groups apart.
+
+Gate-level operating point
+   With the logic's gate netlist in the power deck, the operating point took about 390 s of a
+   425 s scratch run, through true gmin stepping. The deck starts from uic with reset low and the
+   stage outputs and cmc set as in the ramp deck, and averages over 0.6 to 1.0 us. The analog
+   power read 4.841 mW against 4.842 mW from an operating-point start with the logic in d_cosim.
+
+Hold buffers from a tight hold target
+   The logic's first flow run asked for 0.2 ns of hold uncertainty and a 0.2 ns margin on paths
+   whose clock-to-output delay is about 0.2 ns at the fast corner, and the flow inserted 50 delay
+   cells. With 0.05 ns of uncertainty and a 0.1 ns margin, the derate covering on-chip variation,
+   no hold buffer is needed and the hold slack is 0.111 ns.
+
+Planted stage-4 fault that no bench could see
+   Capturing stage 4 straight on the rising edge, one reading of the planted logic fault, leaves
+   its bits still valid at that edge, so it is only a hold race and the logic bench gives no
+   failure. The planted patch feeds the falling-edge register straight into the aligned word, so
+   stage 4 arrives half a cycle early and belongs to the next sample; the bench then reports 703
+   failures.
+
 OTA outputs near ground after the operating point
    In the aperture bench the first conversion after the operating point gave a residue near
    0 V where +0.27 V was expected. ota_s1 leaves the operating point with its output common
