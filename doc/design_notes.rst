@@ -178,7 +178,8 @@ Standard-VT device in the comparator path
    design review R20 describes. The replica is now half an input gate, low-VT, on a quarter of
    Cs + Cf, with a quarter of the top-plate switch in series, so its time constant equals the
    MDAC's. A scratch run on a 4.9 MHz full-scale sine at its zero crossing put the replica
-   within 0.07 ns of the MDAC at tt and ss_cold.
+   within 0.07 ns of the MDAC at tt and ss_cold. That check looked at the wrong node; the
+   replica was rebuilt later (see below).
 
 Clock loads grown past the clkgen estimate
    The wider switches raised the gate load on p1b from 452 um to 812 um of low-VT PMOS, and
@@ -197,16 +198,31 @@ Comparator replica kicking the residue
    held node. At tt the gain errors fell to 0.07 to 0.08 % and the threshold errors to 1.5 mV.
 
 Replica faster than the MDAC at ss_cold
-   The aperture bench puts the stage-1 comparator path 0.464 ns behind the MDAC at tt, within
-   the 0.5 ns budget, but 0.745 ns behind at ss_cold. Scratch runs with the nodes saved split
-   the ss_cold figure into 0.34 ns from the replica, 0.19 ns from c1 rising after p1e falls and
+   The aperture bench put the stage-1 comparator path 0.464 ns behind the MDAC at tt, within the
+   0.5 ns budget, but 0.745 ns behind at ss_cold. Scratch runs with the nodes saved split the
+   ss_cold figure into 0.34 ns from the replica, 0.19 ns from c1 rising after p1e falls and
    0.22 ns from the latch's own aperture. The comparators read cinp, the replica capacitor's
-   bottom plate, which lags the source by 0.34 ns while the MDAC's Cs lags it by 0.68 ns,
-   because the replica's quarter top-plate switch sits on the far side of its capacitor and
-   adds nothing at the node the comparators read. The earlier check that found the replica
-   within 0.07 ns of the MDAC looked at the capacitor voltage, not at cinp. Moving the series
-   device to the input side of cinp is the fix proposed; it is not made yet, so the ss_cold
-   figure stands in signoff/pending.
+   bottom plate, which lagged the source by 0.34 ns while the MDAC's Cs lagged it by 0.68 ns,
+   because the replica's quarter top-plate switch sat on the vcm side of its capacitor and added
+   nothing at the node the comparators read. The earlier check that found the replica within
+   0.07 ns of the MDAC had looked at the capacitor voltage, not at cinp.
+
+   Moving the quarter switch to the input side of cinp alone gave 0.299 ns at tt and 0.351 ns
+   at ss_cold, but moved the stage-1 thresholds out from 1.5 to 9.5 mV at tt (13.5 mV at
+   ss_cold): the series resistance now kept each comparator's kick on the 0.25 pF capacitor
+   instead of draining it into the input pin. The replica capacitor is now 0.5 pF returned to
+   vcm, and the always-on series switch 15/45 um, so that gate and switch put the MDAC's
+   (R_TG + R_top) C on it. The aperture bench gives 0.270 ns at tt and 0.362 ns at ss_cold, the
+   thresholds are 2.5 mV off at tt and 5.5 mV at ss_cold without mismatch, and a scratch AC check
+   puts the replica 0.04 to 0.06 ns slower than the MDAC at tt, ss_cold and ff_hot. The remaining
+   skew is c1's lag and the latch's aperture. The replica loads the input pin with 0.25 pF more a
+   side.
+
+Smaller top-plate switch slowed settling
+   Cutting the top-plate PMOS from 60 to 20 um recovered 0.047 % of stage-1 gain error at ff_hot
+   (stage1 bench, no mismatch), but the settling bench at ss_hot went from 23.65 to 30.35 ns,
+   with the residue undershooting just past the 1.6 mV band near 29 ns. The cause is not
+   understood, so the switch stays at 60 um.
 
 Comparator
 ----------

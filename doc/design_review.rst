@@ -75,8 +75,8 @@ yet says so, and its row stands in signoff/pending.
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
      - LVT input TG and top-plate switch; comparators through a replica of the sampling RC
-     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture bench (0.464 ns at
-       tt, 0.745 ns at ss_cold, pending)
+     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture bench (0.270 ns at
+       tt in its row, 0.362 ns at ss_cold outside CI)
    * - R12
      - OTA gain falls at the swing ends
      - medium
@@ -129,5 +129,5 @@ yet says so, and its row stands in signoff/pending.
      - a comparator path lagging the MDAC by 7 ns passes every DC threshold bench
      - high
      - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
-     - aperture_skew, a row of the project's own at tt (0.464 ns); the ss_cold figure
-       (0.745 ns) stands in signoff/pending
+     - aperture_skew, a row of the project's own at tt (0.270 ns); ss_cold gives 0.362 ns
+       outside CI, and ss_hot and ff_hot are not run yet (signoff/pending)

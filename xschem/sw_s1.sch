@@ -361,9 +361,9 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 950 0 1 {name=l73 sig_type=std_logic lab=vinp}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l74 sig_type=std_logic lab=ps}
-C {devices/lab_pin.sym} 800 1010 0 1 {name=l75 sig_type=std_logic lab=cinp}
+C {devices/lab_pin.sym} 800 1010 0 1 {name=l75 sig_type=std_logic lab=replica_p}
 C {devices/lab_pin.sym} 800 980 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {replica tg at half an input tg on a quarter of Cs + Cf, so its rc matches. It opens on ps, after the comparators have latched, because opening on pse kicked the previous residue just as this stage sampled it} 820 1020 0 0 0.15 0.15 {}
+T {replica gate at half an input tg. It opens on ps, after the comparators have latched, because opening on pse kicked the previous residue just as this stage sampled it} 820 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 980 0 0 {name=MP10
 L=0.35
 W=60
@@ -379,7 +379,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1010 0 1 {name=l77 sig_type=std_logic lab=vinp}
 C {devices/lab_pin.sym} 1100 980 0 0 {name=l78 sig_type=std_logic lab=psb}
-C {devices/lab_pin.sym} 1140 950 0 1 {name=l79 sig_type=std_logic lab=cinp}
+C {devices/lab_pin.sym} 1140 950 0 1 {name=l79 sig_type=std_logic lab=replica_p}
 C {devices/lab_pin.sym} 1140 980 0 1 {name=l80 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1200 0 0 {name=MN11
 L=0.15
@@ -396,7 +396,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 1 {name=l81 sig_type=std_logic lab=vinn}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l82 sig_type=std_logic lab=ps}
-C {devices/lab_pin.sym} 120 1230 0 1 {name=l83 sig_type=std_logic lab=cinn}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l83 sig_type=std_logic lab=replica_n}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {as MN10} 140 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1200 0 0 {name=MP11
@@ -414,11 +414,11 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1230 0 1 {name=l85 sig_type=std_logic lab=vinn}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l86 sig_type=std_logic lab=psb}
-C {devices/lab_pin.sym} 460 1170 0 1 {name=l87 sig_type=std_logic lab=cinn}
+C {devices/lab_pin.sym} 460 1170 0 1 {name=l87 sig_type=std_logic lab=replica_n}
 C {devices/lab_pin.sym} 460 1200 0 1 {name=l88 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1420 0 0 {name=MN12
 L=0.15
-W=5
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -429,15 +429,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1390 0 1 {name=l89 sig_type=std_logic lab=rtp}
+C {devices/lab_pin.sym} 120 1390 0 1 {name=l89 sig_type=std_logic lab=replica_p}
 C {devices/lab_pin.sym} 80 1420 0 0 {name=l90 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 120 1450 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 120 1450 0 1 {name=l91 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 120 1420 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {quarter of the top-plate switch, always on} 140 1460 0 0 0.15 0.15 {}
+T {lvt tg 15/45, always on, between the replica gate and cinp. With the gate it puts (R_TG + R_top) C of the MDAC on C1, so cinp lags the input as Cs does at every corner. On the vcm side of C1 it added no lag at the node the comparators read} 140 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1420 0 0 {name=MP12
 L=0.35
-W=15
-nf=3
+W=45
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -447,13 +447,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 460 1450 0 1 {name=l93 sig_type=std_logic lab=rtp}
+C {devices/lab_pin.sym} 460 1450 0 1 {name=l93 sig_type=std_logic lab=replica_p}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 460 1390 0 1 {name=l95 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 460 1390 0 1 {name=l95 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 460 1420 0 1 {name=l96 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1640 0 0 {name=MN13
 L=0.15
-W=5
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,15 +464,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1610 0 1 {name=l97 sig_type=std_logic lab=rtn}
+C {devices/lab_pin.sym} 120 1610 0 1 {name=l97 sig_type=std_logic lab=replica_n}
 C {devices/lab_pin.sym} 80 1640 0 0 {name=l98 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l99 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 120 1670 0 1 {name=l99 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 120 1640 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {as MN12} 140 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1640 0 0 {name=MP13
 L=0.35
-W=15
-nf=3
+W=45
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -482,17 +482,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 460 1670 0 1 {name=l101 sig_type=std_logic lab=rtn}
+C {devices/lab_pin.sym} 460 1670 0 1 {name=l101 sig_type=std_logic lab=replica_n}
 C {devices/lab_pin.sym} 420 1640 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 460 1610 0 1 {name=l103 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 460 1610 0 1 {name=l103 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 460 1640 0 1 {name=l104 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=C1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1610 0 1 {name=l105 sig_type=std_logic lab=cinp}
-C {devices/lab_pin.sym} 780 1670 0 1 {name=l106 sig_type=std_logic lab=rtp}
-T {11.03 x 11.03: a quarter of Cs + Cf, as the replica tgs} 820 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1640 0 0 {name=C2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1670 0 1 {name=l106 sig_type=std_logic lab=vcm}
+T {15.6 x 15.6 (0.5 pF), returned straight to vcm. At half this area the comparators kicked cinp through the series resistance and moved the thresholds 9.5 mV out at tt} 820 1680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1640 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1610 0 1 {name=l107 sig_type=std_logic lab=cinn}
-C {devices/lab_pin.sym} 1120 1670 0 1 {name=l108 sig_type=std_logic lab=rtn}
+C {devices/lab_pin.sym} 1120 1670 0 1 {name=l108 sig_type=std_logic lab=vcm}
 T {as C1} 1160 1680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=MP14
 L=0.15

@@ -47,7 +47,7 @@ at each corner.
 | logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | flow |
 | logic_route (violations after detailed routing) | 0 | 0 | | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 13.5 mV | stage 3, tt | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.464 ns | tt | aperture |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.270 ns | tt | aperture |
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | ramp |
 
 The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs of this
@@ -62,22 +62,22 @@ the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
 
 Not met, and listed in signoff/pending:
 
-- The aperture skew is 0.745 ns at ss_cold against the plan's 0.5 ns. The comparators' replica
-  tracks the input faster than the MDAC there (see doc/design_notes.rst); its own row holds tt.
+- The aperture skew is judged at tt only. A run at ss_cold gives 0.362 ns; ss_hot and ff_hot
+  are not run.
 - Stage 1 is not drawn, so no row is yet judged on an extracted layout.
 
 ### Stage 1 at tt
 
 | figure | tt | run |
 |---|---|---|
-| gain error, D = 0 / +1 / -1 regions | -0.038 / -0.029 / -0.022 % | stage1, no mismatch |
+| gain error, D = 0 / +1 / -1 regions | -0.037 / -0.029 / -0.022 % | stage1, no mismatch |
 | DAC gain from the D = +-1 pairs | 0.99978 | stage1, no mismatch |
 | DAC state against B1B0, six conversions | 0 errors | stage1 |
 | settle time, worst of six steps | 18.8 ns | settling |
-| comparator thresholds (errors from +-0.2 V) | +1.5 / -1.5 mV | comparator, no mismatch |
+| comparator thresholds (errors from +-0.2 V) | +2.5 / -2.5 mV | comparator, no mismatch |
 | input gate on-resistance over 0.5 to 1.3 V | 56.6 to 76.5 ohm (swing 19.8 ohm) | sw_ron |
 | top-plate switch, sampling time constant | 101 ohm, 0.18 ns | sw_ron |
-| comparator path behind the MDAC, high / low threshold | 0.464 / 0.461 ns | aperture |
+| comparator path behind the MDAC, high / low threshold | 0.262 / 0.270 ns | aperture |
 
 At ss_cold the sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns sampling time
 constant, against the plan's 150 ohm and 1 ns.
