@@ -50,8 +50,11 @@ at each corner.
 | aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.270 ns | tt | aperture |
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | ramp |
 
-The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs of this
-landing's circuits, at every corner that the row names; the CI run of the landing repeats them.
+The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs at every
+corner that the row names. The ramp, comparator, stage1, settling, power and model figures were
+taken before the stage-1 comparator replica was rebuilt for the aperture skew; without mismatch
+that change moved the stage-1 thresholds by 1 mV, the gain error by under 0.002 % and the settle
+time by 0.05 ns (see doc/design_notes.rst). The landing's CI run repeats every row.
 The model's SNDR and agreement come from its own block simulations at the corner (OTA gain curve,
 bandwidth, slew and an estimate of its noise from .noise, sampling switch, reference ladder,
 capacitors read from the netlist) and one stage-1 transistor run. The power figure uses the
