@@ -47,8 +47,8 @@ planted faults included.
      - 5
    * - aperture
      - 5.1
-     - 1
-     - 5
+     - 4
+     - 21
    * - ramp
      - 15.9 (17.1 at ss_hot)
      - 4
@@ -70,10 +70,12 @@ planted faults included.
      - 1
      - 4
 
-The sum is about 320 CPU-minutes against the plan's 200, and the ramp's single run at 16 to 17
+The sum is about 335 CPU-minutes against the plan's 200, and the ramp's single run at 16 to 17
 minutes is past the plan's 15. The mismatch runs of the comparator and stage-1 benches, which the
 locked rows ask for at four corners with 20 samples each, take 60 % of it, and the ramp another
 20 %. The ramp runs at a relative tolerance of 1e-3 with a 1 ns print step, which halved it
 against 1e-4 and 0.1 ns (a run at 1e-4 had not ended after 30 minutes); the sparse solver beat
 KLU and Gear integration on it. On 8 cores a whole run is bound by the mismatch runs and lasts
-about 40 to 50 minutes. The plan's budget is not met, and no bench has been cut to meet it.
+about 40 to 50 minutes: `make test` in a clone of this landing, before the aperture row ran at
+every corner, took 48.5 minutes and 317 CPU-minutes while other simulations shared the machine.
+The plan's budget is not met, and no bench has been cut to meet it.

@@ -40,8 +40,8 @@ yet says so, and its row stands in signoff/pending.
      - sign-off CPU time past budget
      - high
      - short benches, 200 CPU-minutes in all, 15 minutes a run
-     - doc/cpu_time.rst: about 320 CPU-minutes and a 16-minute ramp run, so the budget is not
-       met
+     - doc/cpu_time.rst: about 335 CPU-minutes and a 16 to 17 minute ramp run, so the budget
+       is not met
    * - R6
      - swapped Cs/Cf units leave LVS isomorphic
      - high
@@ -75,8 +75,8 @@ yet says so, and its row stands in signoff/pending.
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
      - LVT input TG and top-plate switch; comparators through a replica of the sampling RC
-     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture bench (0.270 ns at
-       tt in its row, 0.362 ns at ss_cold outside CI)
+     - sw_ron bench (Ron swing 118 ohm and 0.47 ns at ss_cold); aperture_skew at every corner
+       (worst 0.362 ns, ss_cold)
    * - R12
      - OTA gain falls at the swing ends
      - medium
@@ -129,5 +129,5 @@ yet says so, and its row stands in signoff/pending.
      - a comparator path lagging the MDAC by 7 ns passes every DC threshold bench
      - high
      - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
-     - aperture_skew, a row of the project's own at tt (0.270 ns); ss_cold gives 0.362 ns
-       outside CI, and ss_hot and ff_hot are not run yet (signoff/pending)
+     - aperture_skew, a row of the project's own at every corner (0.270 ns at tt, worst
+       0.362 ns at ss_cold)

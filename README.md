@@ -47,7 +47,7 @@ at each corner.
 | logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | flow |
 | logic_route (violations after detailed routing) | 0 | 0 | | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 13.5 mV | stage 3, tt | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.270 ns | tt | aperture |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.362 ns | ss_cold | aperture |
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | ramp |
 
 The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs at every
@@ -65,8 +65,6 @@ the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
 
 Not met, and listed in signoff/pending:
 
-- The aperture skew is judged at tt only. A run at ss_cold gives 0.362 ns; ss_hot and ff_hot
-  are not run.
 - Stage 1 is not drawn, so no row is yet judged on an extracted layout.
 
 ### Stage 1 at tt
