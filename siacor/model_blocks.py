@@ -395,26 +395,18 @@ def level_at(data, name, time):
     return float(np.interp(time, data["time"], data[name]))
 
 
-def falling_edge(data, name, after, vdd):
-    """First crossing of half supply downwards after a time."""
-    edges = crossings(data["time"], data[name], vdd / 2, False)
+def next_edge(data, name, after, vdd, rising=False):
+    """First crossing of half supply, downwards unless rising, after a time."""
+    edges = crossings(data["time"], data[name], vdd / 2, rising)
     edges = edges[edges > after]
     if edges.size == 0:
-        raise SimulationError(f"{name} does not fall after {after * 1e9:.0f} ns")
-    return float(edges[0])
-
-
-def rising_edge(data, name, after, vdd):
-    edges = crossings(data["time"], data[name], vdd / 2, True)
-    edges = edges[edges > after]
-    if edges.size == 0:
-        raise SimulationError(f"{name} does not rise after {after * 1e9:.0f} ns")
+        raise SimulationError(f"{name} does not {'rise' if rising else 'fall'} after {after * 1e9:.0f} ns")
     return float(edges[0])
 
 
 def residue_reading(data, conversion, vdd, lead=RESIDUE_LEAD):
     """Residue of a conversion 0.2 ns before p2e falls, the instant at which stage 2 takes it."""
-    end = falling_edge(data, "p2e", conversion * PERIOD + 0.7 * PERIOD, vdd)
+    end = next_edge(data, "p2e", conversion * PERIOD + 0.7 * PERIOD, vdd)
     if end > (conversion + 1.2) * PERIOD:
         raise SimulationError(f"conversion {conversion}: p2e does not end its amplify phase")
     if level_at(data, "p2e", end - lead) < 0.9 * vdd:
@@ -432,8 +424,8 @@ def read_sampling(directory, vdd, cs_over_cf, cp_over_cf=0.1):
     held_dc = residue_reading(data, 1, vdd)[0] / gain
     held_sine, amplify_end = residue_reading(data, 2, vdd)
     held_sine /= gain
-    sample_edge = falling_edge(data, "p1e", 2 * PERIOD + 0.3 * PERIOD, vdd)
-    amplify_start = rising_edge(data, "p2", sample_edge, vdd)
+    sample_edge = next_edge(data, "p1e", 2 * PERIOD + 0.3 * PERIOD, vdd)
+    amplify_start = next_edge(data, "p2", sample_edge, vdd, rising=True)
     slope = 2 * math.pi * SINE_HZ * FULL_SCALE
     instant = SAMPLE_CROSSING + (held_sine - held_dc) / slope
     return {
