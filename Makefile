@@ -6,8 +6,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists logic stimuli ramp test clean
-all: netlists logic gates stimuli
+.PHONY: all netlists layout logic stimuli ramp test clean
+all: netlists layout logic gates stimuli
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,18 @@ build/xschem/%.spice: xschem/%.sch
 	     { open = 0 } /^\*\*\.ends/ { sub(/^\*\*/, "") } /^\.end$$/ { next } { print }' $@ > $@.tmp
 	mv $@.tmp $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# drawn cells: each script draws its cell from the kit's generators and writes build/layout/CELL.gds
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "error: $< wrote no $@"; exit 1; }
 
 logic: build/logic/siacor_logic.vvp
 
