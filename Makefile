@@ -47,9 +47,17 @@ ramp: all
 	signoff sim signoff/siacor.toml ramp --corner tt --out build/ramp
 	@cat build/ramp/spec/ramp/tt/post.log
 
+# every configuration in signoff/ is run, the drawn cells' first; any that fails fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/siacor.toml
+	@failed=""; \
+	for config in $(filter-out signoff/siacor.toml,$(CONFIGS)) signoff/siacor.toml; do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "error: signoff failed on$$failed"; exit 1; fi
 
 include flow/gates.mk
 

@@ -219,7 +219,12 @@ def build_converter(figures, curves, sampling, temperature, rng):
 
 
 def read_units(netlist):
-    """{cell: {capacitor: units, area_um2: unit area}} of cap_s1, cap_s2 and cap_sq in a netlist."""
+    """{cell: {capacitor: units, area_um2: unit area}} of cap_s1, cap_s2 and cap_sq in a netlist.
+
+    Reads the schematic and Magic's flat extraction alike. A unit counts for the capacitor whose
+    bottom plate it holds when its top plate is on that side's summing node (sp_top or fp_top for
+    Cs+ and Cf+), as the MDAC joins them; a unit with both plates on one net is a dummy.
+    """
     text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
     found, cell = {}, None
     for line in text.splitlines():
@@ -227,24 +232,48 @@ def read_units(netlist):
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt":
+        if head == ".subckt" and len(words) > 1:
             cell = words[1].lower() if words[1].lower() in STAGE_CAPS else None
             if cell:
                 found[cell] = {"sp": 0, "fp": 0, "sn": 0, "fn": 0, "area_um2": 0.0}
-                ports = [word.lower() for word in words[2:]]
+                ports = {word.lower() for word in words[2:]}
+                if any(f"{name}_{plate}" not in ports for name in blocks.CAPACITORS for plate in ("top", "bot")):
+                    raise ModelError(f"{netlist}: {cell} lacks a plate port of its capacitors")
         elif head.startswith(".ends"):
             cell = None
-        elif cell and head.startswith("x") and len(words) > 3 and "cap_mim_m3_1" in words[3].lower():
-            plates = {words[1].lower(), words[2].lower()}
-            size = {key.lower(): float(value) for key, value in
-                    (word.split("=", 1) for word in words[4:] if "=" in word) if key.lower() in ("w", "l")}
-            for name in ("sp", "fp", "sn", "fn"):
-                if plates == {ports[ports.index(f"{name}_top")], ports[ports.index(f"{name}_bot")]}:
-                    found[cell][name] += 1
-                    found[cell]["area_um2"] = size["w"] * size["l"]
-    if set(found) != set(STAGE_CAPS) or any(found[cell]["area_um2"] == 0 for cell in found):
+        elif cell and head.startswith("x") and "cap_mim_m3_1" in line.lower():
+            found[cell]["area_um2"] = unit_area(netlist, cell, words, found[cell]["area_um2"])
+            top, bottom = words[1].lower(), words[2].lower()
+            if top == bottom:
+                continue
+            owner = [name for name in blocks.CAPACITORS if bottom == f"{name}_bot" and top in
+                     {f"{other}_top" for other in blocks.CAPACITORS if blocks.SIDE[other] == blocks.SIDE[name]}]
+            if not owner:
+                raise ModelError(f"{netlist}: {cell} unit {words[0]} joins {top} and {bottom}, no capacitor of the MDAC")
+            found[cell][owner[0]] += 1
+    if set(found) != set(STAGE_CAPS) or any(found[cell][name] == 0 for cell in found for name in blocks.CAPACITORS):
         raise ModelError(f"{netlist}: cap_s1, cap_s2 and cap_sq with their units were not all found")
     return found
+
+
+def unit_area(netlist, cell, words, area):
+    """Area of one cap_mim_m3_1 unit line in um2, which must equal the cell's other units within 1 %."""
+    if len(words) < 4 or "cap_mim_m3_1" not in words[3].lower():
+        raise ModelError(f"{netlist}: {cell} unit {words[0]} is not two plates and a cap_mim_m3_1")
+    size = {}
+    for word in words[4:]:
+        key, _, value = word.partition("=")
+        if key.lower() in ("w", "l"):
+            try:
+                size[key.lower()] = float(value)
+            except ValueError:
+                raise ModelError(f"{netlist}: {cell} unit {words[0]} has {word}") from None
+    if set(size) != {"w", "l"} or min(size.values()) <= 0:
+        raise ModelError(f"{netlist}: {cell} unit {words[0]} lacks its w and l")
+    unit = size["w"] * size["l"]
+    if area and abs(unit / area - 1) > 0.01:
+        raise ModelError(f"{netlist}: {cell} unit {words[0]} is {unit:.2f} um2 against {area:.2f} um2")
+    return unit
 
 
 # the run at one corner

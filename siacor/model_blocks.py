@@ -62,21 +62,31 @@ def pwl(points):
 
 # passives
 
+CAPACITORS = ("sp", "fp", "sn", "fn")
+# the summing node that each capacitor's top plate sits on in the MDAC
+SIDE = {"sp": "sump", "fp": "sump", "sn": "sumn", "fn": "sumn"}
+
+
 def passives_deck(header, netlist):
-    """refnet's operating point on the 25 ohm sources, and every capacitor of cap_s1, cap_s2, cap_sq by AC."""
+    """refnet's operating point on the 25 ohm sources, and every capacitor of cap_s1, cap_s2, cap_sq by AC.
+
+    Each capacitor is measured as the MDAC connects it: the top plates of a side share one summing
+    node, held at AC ground, and only that capacitor's bottom plate is driven. Coupling from its
+    bottom plate to the other top plate of the side counts, and the summing node's own parasitic,
+    which the model adds apart, does not.
+    """
     body = [supplies(), "xref vrefp vrefn t2 t3 t4 t5 t6 0 refnet", ""]
-    body.append("* one array per capacitor, that capacitor's bottom plate driven and every other plate grounded")
-    ports = ("sp", "fp", "sn", "fn")
+    body.append("* one array per capacitor, top plates on their summing nodes, that capacitor's bottom plate driven")
     for cell in ("cap_s1", "cap_s2", "cap_sq"):
-        for driven in ports:
+        for driven in CAPACITORS:
             name = f"{cell}_{driven}"
             nets = []
-            for port in ports:
-                for plate in ("top", "bot"):
-                    net = f"{name}_{port}_{plate}"
-                    nets.append(net)
-                    ac = " ac 1" if (port, plate) == (driven, "bot") else ""
-                    body.append(f"v{net} {net} 0 dc 0{ac}")
+            for capacitor in CAPACITORS:
+                nets += [f"{name}_{SIDE[capacitor]}", f"{name}_{capacitor}_bot"]
+                ac = " ac 1" if capacitor == driven else ""
+                body.append(f"v{name}_{capacitor}_bot {name}_{capacitor}_bot 0 dc 0{ac}")
+            for node in ("sump", "sumn"):
+                body.append(f"v{name}_{node} {name}_{node} 0 dc 0")
             body.append(f"x{name} {' '.join(nets)} 0 {cell}")
     body.append("""
 .control
@@ -92,10 +102,11 @@ echo "outer_threshold_v = $&outer_threshold"
 echo "ladder_ua = $&ladder_ua"
 ac lin 1 1meg 1meg""")
     for cell in ("cap_s1", "cap_s2", "cap_sq"):
-        for driven in ports:
+        for driven in CAPACITORS:
             name = f"{cell}_{driven}"
-            body.append(f"let c = abs(imag(i(v{name}_{driven}_top))) / (2 * pi * 1meg) * 1e15")
-            body.append(f'echo "{name}_ff = $&c"')
+            body.append(f"let farads = abs(imag(i(v{name}_{SIDE[driven]}))) / (2 * pi * 1meg)")
+            body.append("let femtofarads = farads * 1e15")
+            body.append(f'echo "{name}_ff = $&femtofarads"')
     body += [".endc", ".end"]
     return deck_head("model block deck: reference ladder and capacitor arrays", header, netlist) + "\n".join(body) + "\n"
 

@@ -222,6 +222,78 @@ def test_a_missing_cf_unit_is_seen(tmp_path):
     assert (units["cap_s1"]["sp"], units["cap_s1"]["fp"]) == (4, 3)
 
 
+EXTRACTED_S1 = """* cap_s1, extracted by Magic
+.subckt cap_s1 sp_top sp_bot fp_top fp_bot sn_top sn_bot fn_top fn_bot
++ vss
+{units}Cw0 fp_bot sp_top 6.9594e-16
+Cw1 sp_top untied_substrate 3.03622e-15
+Rsubstrate untied_substrate 0 1m
+.ends cap_s1
+"""
+
+
+def extracted_netlist(units):
+    """cap_s1 as Magic's flat extraction writes it, after cap_s2 and cap_sq from the schematic."""
+    lines = "".join(f"X{number} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76\n"
+                    for number, (top, bottom) in enumerate(units))
+    schematic = cap_netlist().split(".ends\n", 1)[1]
+    return EXTRACTED_S1.format(units=lines) + schematic
+
+
+def array_units(moved=None):
+    units = [(f"{name}_top", f"{name}_bot") for name in ("sp", "fp", "sn", "fn") for _ in range(4)]
+    units += [("vss", "vss")] * 20
+    if moved:
+        units[units.index(("fp_top", "fp_bot"))] = moved
+    return units
+
+
+def test_extracted_array_is_read(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted_netlist(array_units()))
+    units = model.read_units(path)["cap_s1"]
+    assert [units[name] for name in ("sp", "fp", "sn", "fn")] == [4, 4, 4, 4]
+    assert units["area_um2"] == pytest.approx(7.76 ** 2)
+
+
+def test_cf_unit_on_the_cs_bottom_plate_counts_for_cs(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted_netlist(array_units(moved=("fp_top", "sp_bot"))))
+    units = model.read_units(path)["cap_s1"]
+    assert (units["sp"], units["fp"], units["sn"]) == (5, 3, 4)
+
+
+def test_unit_across_the_sides_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted_netlist(array_units(moved=("sn_top", "fp_bot"))))
+    with pytest.raises(model.ModelError):
+        model.read_units(path)
+
+
+@pytest.mark.parametrize("garbled", [
+    "X9 sp_top sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76\n",
+    "X9 sp_top sp_bot sky130_fd_pr__cap_mim_m3_1 l=7.76\n",
+    "X9 sp_top sp_bot sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.7.6\n",
+    "X9 sp_top sp_bot sky130_fd_pr__cap_mim_m3_1 l=15.51 w=15.51\n",
+])
+def test_garbled_extracted_unit_fails(tmp_path, garbled):
+    path = tmp_path / "cells.spice"
+    text = extracted_netlist(array_units())
+    path.write_text(text.replace("Cw0 ", garbled + "Cw0 ", 1))
+    with pytest.raises(model.ModelError):
+        model.read_units(path)
+
+
+def test_capacitors_are_driven_with_both_top_plates_on_the_summing_node():
+    deck = blocks.passives_deck("header.spice", "cells.spice")
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xcap_s1_fp "))
+    assert instance[1] == instance[3] == "cap_s1_fp_sump"
+    assert instance[5] == instance[7] == "cap_s1_fp_sumn"
+    assert "vcap_s1_fp_fp_bot cap_s1_fp_fp_bot 0 dc 0 ac 1" in deck
+    assert "vcap_s1_fp_sp_bot cap_s1_fp_sp_bot 0 dc 0\n" in deck
+    assert "abs(imag(i(vcap_s1_fp_sump)))" in deck
+
+
 def test_netlist_without_the_arrays_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt comp a b\n.ends\n")
