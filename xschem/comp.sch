@@ -522,34 +522,5 @@ C {devices/lab_pin.sym} 1140 1390 0 1 {name=l113 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1100 1420 0 0 {name=l114 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1140 1450 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 1420 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 1640 0 0 {name=cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 1610 0 1 {name=l117 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 100 1670 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {estimated wire load} 140 1680 0 0 0.15 0.15 {}
-C {devices/capa.sym} 440 1640 0 0 {name=cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 440 1610 0 1 {name=l119 sig_type=std_logic lab=ob}
-C {devices/lab_pin.sym} 440 1670 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 780 1640 0 0 {name=cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 780 1610 0 1 {name=l121 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 780 1670 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1120 1640 0 0 {name=cw4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 1610 0 1 {name=l123 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 1120 1670 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {q is high when inp - inn exceeds tp - tn
 layout: M1 to M4 common centroid (abba / baab), dummies at both ends} 100 1900 0 0 0.25 0.25 {}
