@@ -25,8 +25,11 @@ rinn vinn_s vinn 100
 rrst rst_s rst_n 50
 rtest test_s test 50
 
-* a 1e-3 relative tolerance keeps the 54 cycles near 15 minutes on one thread; 1 LSB is 6.25 mV
-.option reltol=1e-3
+* Loose step control keeps the 54 cycles near 9 minutes on one thread. The charge tolerance sets the
+* step at every clock edge, where the latches switch: 1e-13 C halves the time points, and in a
+* 12-cycle scratch run moved the stage-6 and flash inputs by under 3 and 6 mV (0.1 mV referred to
+* the input, where 1 LSB is 6.25 mV).
+.option reltol=1e-3 chgtol=1e-13
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor
@@ -43,7 +46,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 set wr_singlescale
 set wr_vecnames
 save dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.p1e xdut.xadc.p2e
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 let x6 = v(xdut.xadc.r5p) - v(xdut.xadc.r5n)
 let x7 = v(xdut.xadc.r6p) - v(xdut.xadc.r6n)
 wrdata ramp.txt dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 x6 x7 xdut.xadc.p1e xdut.xadc.p2e

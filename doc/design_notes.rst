@@ -244,3 +244,50 @@ Thresholds of stages 3 to 6 pushed outward
 Reference decoupling at the low capacitor corner
    In a scratch deck the 53 x 53 um MIM gave 20.04 pF at the low capacitor corner, on the 20 pF budget. It is now
    54 x 54 um (20.8 pF), and each tap has 35 x 35 um (2.19 pF).
+
+Stage-1 layout
+--------------
+
+The notes below come from the drawn cells, checked with ``signoff extract`` and ``signoff run`` on
+their own configurations (signoff/comp.toml, signoff/cap_s1.toml), and from benches of
+signoff/siacor.toml that simulate the extraction.
+
+Comparator offset from unequal wiring
+   The first extracted comparator never decided at 5 mV of overdrive, while the schematic did.
+   The xa node carried 0.63 fF more wiring than xb, and the latch moves about 18 mV per fF of
+   imbalance. The columns that carry xa and xb were exchanged, the tail track was placed between
+   them and the two nets were brought to 7.415 fF each, which took the offset from -3.3 mV to
+   -0.1 mV.
+
+Comparator outputs coupled along a shared track
+   The decision time at ss_cold was 2.03 ns against 2 ns. The sq and sqb tracks ran side by side
+   for about 14 um (2.1 fF), and since they swing in opposite directions the coupling counts
+   double. Other nets were placed between them, which gave 0.8 fF and 1.98 ns.
+
+Comparator decision time on the extraction
+   The extracted comparator decides in 1.42 ns at tt against 0.78 ns on the schematic, because
+   each internal node carries about 7 fF of wiring, mostly metal3 risers on oa/ob, ia/ib and
+   sq/sqb.
+
+Dummy ring split into several nets
+   Metal3 bridges drawn in the array's top cell that only touched a unit's plate did not connect,
+   because Magic joins a parent's shapes to a child's only where they overlap. The bridges now
+   reach 0.1 um into each plate. Each row gap was then still its own net, since every dummy
+   bridged downward only, so the dummies are chained down and to the right into one ring.
+
+Summing nodes too heavy and unequal
+   With metal3 shields at vss under the top-plate tracks, SUMP carried 45 fF to ground against
+   40 fF on SUMN, over the 30 fF budget. The shields were removed and the bars reordered, which
+   gives 19.9 and 19.6 fF and leaves Cs/Cf within 0.015 % on each side.
+
+Model read the array without its top-plate coupling
+   The model measured each capacitor into its own top plate only, so the coupling to the other
+   top plate of the same side was lost, and it read Cs/Cf = 0.99959 on the extraction against
+   0.99987. Both top plates of a side now share one summing node in its AC deck.
+
+Placement map that could not be mirrored
+   In the schematic's first map, mirroring the rows turned Cs+ into Cf-, so the two sides'
+   wiring could not be mirror images. The drawn rows are A B D C, B A C D, D C A B, C D B A
+   (A = Cs+, B = Cf+, C = Cs-, D = Cf-): every capacitor is point-symmetric about the centre, each
+   row and column holds one unit of each, and the lower half mirrors the upper half with the
+   sides exchanged.

@@ -16,8 +16,8 @@ yet says so, and its row stands in signoff/pending.
      - thermometer H/L read as B1B0 gives codes above 255
      - high
      - sw_* encode B1 = H, B0 = L and not H and drive the DAC from B1B0; the flash sends T[2:0]
-     - stage1 bench's dac_state_errors (0 at tt); ramp_typical across full scale; logic bench
-       bubble cases (not built yet)
+     - stage1_dac_state and stage1_codes, rows of the project's own on the stage1 bench's 20
+       samples at tt; ramp_typical across full scale; logic bench bubble cases
    * - R2
      - settling stimulus that barely moves the OTA
      - medium
@@ -46,7 +46,8 @@ yet says so, and its row stands in signoff/pending.
      - swapped Cs/Cf units leave LVS isomorphic
      - high
      - the layout fault wires a Cf+ bottom plate to the Cs+ net
-     - lvs fault (layout not started; fault_lvs_cf_unit stands in signoff/pending)
+     - fault cf_unit_to_cs in signoff/cap_s1.toml (fails = lvs): its patch wires Cfp2's bottom
+       plate to the Cs+ bus in layout/cap_s1.tcl, and netgen reports 5 units against 4
    * - R7
      - ladder current shortens VREFP - VREFN by up to 2.8 mV
      - medium
@@ -131,3 +132,37 @@ yet says so, and its row stands in signoff/pending.
      - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
      - aperture_skew, a row of the project's own at every corner (0.270 ns at tt, worst
        0.362 ns at ss_cold)
+   * - R21
+     - once cap_s1 is drawn every bench simulates its extraction, so a fault planted in the
+       schematic alone no longer moves sndr
+     - high
+     - fault 2 patches the schematic and the layout script together; each drawn cell's own
+       configuration runs lvs, which guards what the models configuration simulates
+     - fault cf_short (build make netlists layout, fails spec:sndr); the lvs items of
+       signoff/comp.toml and signoff/cap_s1.toml
+   * - R22
+     - the sign-off CPU budget is spent before any extraction, and all fifteen comparators of
+       every whole-converter run become extracted
+     - high
+     - the time of each run is cut by its step control (maximum step, print step, charge
+       tolerance), each change shown to move its figure at tt by under a tenth of its margin
+     - doc/cpu_time.rst; CI's wall time
+   * - R23
+     - a Cs/Cf of 0.995 passes a 0.5 % ratio row but spends the whole gain-error limit
+     - medium
+     - gain-error budget written out; cap_s1's own row holds Cs/Cf within 0.1 %
+     - cap_s1_ratio_error in signoff/cap_s1.toml (-0.013 % and -0.007 % at tt); stage1_gain_error
+       on the extracted array
+   * - R24
+     - summing nodes routed back across the array couple to the outputs and feeders
+     - medium
+     - sw_s1 as a strip under the array, short summing-node stubs, coupling rules read from the
+       extracted stage
+     - not built yet: the rules need the assembled core. The drawn array alone gives SUMP and
+       SUMN 19.9 and 19.6 fF to ground, and 1.45 and 1.67 fF to the other side's bottom plates
+       through neighbouring units
+   * - R25
+     - sw_s1's DC on-resistance row cannot see a layout fault under capacitance-only extraction
+     - low
+     - sw_s1's row is the sampling time constant into cap_s1's load from a step at ss_cold
+     - not built yet: sw_s1 is not drawn

@@ -126,10 +126,10 @@ C {devices/lab_pin.sym} 1120 1390 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 1450 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {layout plan, A = Cs+ (sp), B = Cf+ (fp), C = Cs- (sn), D = Cf- (fn), X = dummy
 X X X X X X
-X A B C D X
-X C D A B X
-X B A D C X
-X D C B A X
+X A B D C X
+X B A C D X
+X D C A B X
+X C D B A X
 X X X X X X
 each row and column holds one unit of every capacitor, so all four share the centroid
-top plates (c0) routed on met4 over the array, bottom plates (c1) on met3 between units} 100 1680 0 0 0.25 0.25 {}
+top plates (c0) on met4 tracks in the row gaps, bottom plates (c1) on met2 feeders down to met3 buses} 100 1680 0 0 0.25 0.25 {}
