@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout logic stimuli ramp test clean
+.PHONY: all netlists layout layout_png logic stimuli ramp test clean
 all: netlists layout logic gates stimuli
 
 netlists: $(NETLISTS)
@@ -32,6 +32,14 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "error: $< wrote no $@"; exit 1; }
+
+# pictures of the drawn cells for the README, from their built GDS
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout_png: layout
+	for cell in $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)); do \
+		$(LAYOUT_PYTHON) -m siacor.layout_png build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 logic: build/logic/siacor_logic.vvp
 

@@ -56,17 +56,17 @@ let vh = vdd_half
 let ampl = 0.8
 let omega = 2 * 3.14159265358979 * 4.9e6
 
-* brackets, the nominal thresholds +-128 mV
+* brackets, the nominal thresholds +-64 mV, so 7 steps end on 1 mV
 let lo = vector(4)
 let hi = vector(4)
-let lo[0] = 0.072
-let lo[1] = 0.072
-let lo[2] = -0.328
-let lo[3] = -0.328
-let hi[0] = 0.328
-let hi[1] = 0.328
-let hi[2] = -0.072
-let hi[3] = -0.072
+let lo[0] = 0.136
+let lo[1] = 0.136
+let lo[2] = -0.264
+let lo[3] = -0.264
+let hi[0] = 0.264
+let hi[1] = 0.264
+let hi[2] = -0.136
+let hi[3] = -0.136
 let lo0 = lo
 let hi0 = hi
 let ulast = vector(4)
@@ -76,7 +76,7 @@ let c1lag = vector(4)
 let bad = 0
 let step = 0
 
-while step < 8
+while step < 7
   let u = (lo + hi) / 2
   let u1 = u[0]
   let u2 = u[1]
@@ -87,7 +87,10 @@ while step < 8
   alterparam u3 = $&u3
   alterparam u4 = $&u4
   reset
-  tran 0.1n 603n
+
+* the step is capped at 0.5 ns rather than at the 0.1 ns print step, which moves the skew by
+* under 0.003 ns
+  tran 0.1n 603n 0 0.5n
 
   let res = v(r1p) - v(r1n)
   let vref = v(vrefp) - v(vrefn)

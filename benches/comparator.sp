@@ -33,21 +33,29 @@ rsumn sumn vcm 100meg
 routp outp vcm 10k
 routn outn vcm 10k
 
+* a relative tolerance of 1e-3 moves a threshold by at most 1 mV, the search's resolution, and
+* takes a third of the time of 1e-4
+.option reltol=1e-3
+
 .control
 save h hb l lb
-let hlo = 0.072
-let hhi = 0.328
-let llo = -0.328
-let lhi = -0.072
+
+* windows of nominal +-64 mV, so 7 steps end on 1 mV
+let hlo = 0.136
+let hhi = 0.264
+let llo = -0.264
+let lhi = -0.136
 let step = 0
 let bad = 0
-while step < 8
+while step < 7
   let vh = (hlo + hhi) / 2
   let vl = (llo + lhi) / 2
   alterparam vhigh = $&vh
   alterparam vlow = $&vl
   reset
-  tran 0.1n 400n
+
+* the step is capped at 2 ns rather than at the 0.1 ns print step, since only latched decisions are read
+  tran 0.1n 400n 0 2n
 
 * decisions of the second conversion at each level, read while the latches hold them
   let wh = (time ge 190n) * (time le 198n)
@@ -76,6 +84,18 @@ end
 
 let high_error = 1000 * ((hlo + hhi) / 2 - 0.2)
 let low_error = 1000 * ((llo + lhi) / 2 + 0.2)
+
+* a search that never moved one end of its window has its threshold outside it
+let high_pinned = (hlo eq 0.136) + (hhi eq 0.264)
+let low_pinned = (llo eq -0.264) + (lhi eq -0.136)
+if high_pinned > 0
+  echo "check failed: the high threshold is outside its search window"
+  let high_error = 999
+end
+if low_pinned > 0
+  echo "check failed: the low threshold is outside its search window"
+  let low_error = 999
+end
 if bad > 0
   echo "check failed: $&bad steps without a full-swing decision"
   let high_error = 999

@@ -40,8 +40,9 @@ xload2 dout2 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xload1 dout1 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xload0 dout0 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
-* average power needs no tighter tolerance than 1e-3
-.option reltol=1e-3
+* Average power needs no tighter step control. The 1e-13 C charge tolerance, as in the ramp, cut
+* the run by a third and moved the figure by 0.02 mW at tt.
+.option reltol=1e-3 chgtol=1e-13
 
 .csparam supply_a = {vdd}
 .csparam supply_d = {vddd}
@@ -60,7 +61,9 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 
 .control
 save vdda#branch vddd#branch dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 1n 1u uic
+
+* the step is capped at 4 ns rather than at the 1 ns print step, since the figure is an average
+tran 1n 1u 0 4n uic
 
 * a failed integral reads zero and a failed find keeps its last value, so a charge must be
 * positive and each level starts at -1 v; the measures' own lines go to /dev/null, so that only

@@ -37,8 +37,9 @@ set wr_singlescale
 set wr_vecnames
 save r1p r1n p2
 
-* the step is capped so that the residue's exit from the 1.6 mV band is resolved to a fraction of a ns
-tran 0.1n $&tstop 0 0.25n
+* The step is capped at 0.5 ns. A 1 ns cap lets the simulated ringing after a full-scale step
+* grow past the 1.6 mV band and moves the settle time by 2 ns.
+tran 0.1n $&tstop 0 0.5n
 let res = v(r1p) - v(r1n)
 wrdata settling.txt res v(p2)
 .endc

@@ -46,7 +46,9 @@ xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c
 
 .control
 save vinp_s vinn_s r1p r1n vrefp vrefn p1e p2e b1_1 b0_1
-tran 0.1n 812n
+
+* the step is capped at 1 ns rather than at the 0.1 ns print step, and a 2 ns cap is no faster
+tran 0.1n 812n 0 1n
 let vh = vdd_half
 let vind = v(vinp_s) - v(vinn_s)
 let res = v(r1p) - v(r1n)

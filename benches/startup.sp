@@ -110,7 +110,10 @@ xdut_sq sumn_sq sump_sq outp_sq outn_sq vcm ib_sq p1 p1b p2 p2b vdda 0 ota_sq
 .control
 set num_threads=1
 save outp_s1 outn_s1 outp_s2 outn_s2 outp_sq outn_sq vcm vdda p1 p2
-tran 0.2n 3.06u
+
+* the step is capped at 2 ns rather than at the 0.2 ns print step, since the figures are slow
+* common-mode levels
+tran 0.2n 3.06u 0 2n
 
 * each output cm at the end of the amplify phase 2 us after the ramp
 let v0 = -1

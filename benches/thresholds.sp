@@ -107,10 +107,10 @@ xl6n3 0 r6n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.
 save xs2.h xs2.hb xs2.l xs2.lb xs3.h xs3.hb xs3.l xs3.lb xs4.h xs4.hb xs4.l xs4.lb
 + xs5.h xs5.hb xs5.l xs5.lb xs6.h xs6.hb xs6.l xs6.lb fa2 xfa.th2b fm1 xfm.th1b fa0 xfa.th0b
 
-* searches in the order printed; each window is nominal +-128 mV, so 8 steps end on 1 mV
+* searches in the order printed; each window is nominal +-64 mV, so 7 steps end on 1 mV
 compose nominal values 0.2 (-0.2) 0.2 (-0.2) 0.2 (-0.2) 0.2 (-0.2) 0.2 (-0.2) 0.4 0 (-0.4)
-let lo = nominal - 0.128
-let hi = nominal + 0.128
+let lo = nominal - 0.064
+let hi = nominal + 0.064
 
 * read windows on the second conversion at each level, before the comparator latches again
 compose reads values 190n 362n 245n 362n 190n 362n 245n 362n 190n 362n 245n 245n 362n
@@ -120,7 +120,7 @@ set complements = ( xs2.hb xs2.lb xs3.hb xs3.lb xs4.hb xs4.lb xs5.hb xs5.lb xs6.
 let above = vector(13)
 let bad = 0
 let step = 0
-while step < 8
+while step < 7
   let mid = (lo + hi) / 2
   let k = 0
   foreach name s2_high s2_low s3_high s3_low s4_high s4_low s5_high s5_low s6_high s6_low flash_high flash_mid flash_low
@@ -162,11 +162,11 @@ let error = 1000 * ((lo + hi) / 2 - nominal)
 let pinned = 0
 let k = 0
 while k < 13
-  if hi[k] - nominal[k] gt 0.1275
+  if hi[k] - nominal[k] gt 0.0635
     let error[k] = 999
     let pinned = pinned + 1
   end
-  if nominal[k] - lo[k] gt 0.1275
+  if nominal[k] - lo[k] gt 0.0635
     let error[k] = -999
     let pinned = pinned + 1
   end

@@ -1,81 +1,240 @@
 Sign-off CPU time
 =================
 
-Every ngspice run takes one thread. The table gives each bench's time for one run at tt, read from
-its run folder (the time from the deck's writing to its last output) in `signoff sim` runs of this
-landing's circuits on a shared 8-core machine, and the runs that a whole `signoff run` makes of it,
-planted faults included.
+Every ngspice run takes one thread. The table gives each bench's time for one run at tt and the
+runs that a whole `signoff run` makes of it, planted faults included. The times before the cut are
+read from run folders (the time from the deck's writing to its last output) in `signoff sim` runs
+on a shared 8-core machine. The times after it are those times scaled by the ratio of a pair of
+runs of the old and the new deck started together on the same netlists, because the machine's load
+moved single run times by up to a factor of two.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - minutes a run at tt
+     - minutes a run at tt, before
+     - minutes a run at tt, after
      - runs in a whole sign-off
-     - CPU-minutes in all
+     - CPU-minutes in all, after
    * - ota
+     - 0.3
      - 0.3
      - 4, and 4 for fault miller_half
      - 2
    * - startup
      - 1.4
+     - 1.0
      - 4
-     - 5
+     - 4
    * - clkgen
+     - 0.5
      - 0.5
      - 4
      - 2
    * - comparator
      - 1.4 to 1.6
+     - 0.25 to 0.29
      - 80 (20 samples at four corners)
-     - 112
+     - 20
    * - stage1
      - 0.9 to 1.2
+     - 0.5 to 0.65
      - 80 (20 samples at four corners)
-     - 73 to 85
+     - 40 to 47
    * - settling
      - 4.8
+     - 3.3
      - 4
-     - 16
+     - 11
    * - sw_ron
+     - 0.02
      - 0.02
      - 1
      - 0
    * - thresholds
      - 5.1
+     - 4.5
      - 1
-     - 5
+     - 4.5
    * - aperture
      - 5.1
+     - 3.0
      - 4
-     - 21
+     - 12
    * - ramp
      - 15.9 (17.1 at ss_hot)
+     - 8.9
      - 4
-     - 66
+     - 36 to 38
    * - power
      - 7.0
+     - 6.2
      - 1
-     - 7
+     - 6
    * - model
+     - 2.4
      - 2.4
      - 4, and 4 for fault cf_short
      - 19
    * - logic
      - 0.05
+     - 0.05
      - 1, and 1 for fault logic_stage4_delay
      - 0.1
    * - flow
      - 2 (on two cores)
+     - 2 (on two cores)
      - 1
      - 4
 
-The sum is about 335 CPU-minutes against the plan's 200, and the ramp's single run at 16 to 17
-minutes is past the plan's 15. The mismatch runs of the comparator and stage-1 benches, which the
-locked rows ask for at four corners with 20 samples each, take 60 % of it, and the ramp another
-20 %. The ramp runs at a relative tolerance of 1e-3 with a 1 ns print step, which halved it
-against 1e-4 and 0.1 ns (a run at 1e-4 had not ended after 30 minutes); the sparse solver beat
-KLU and Gear integration on it. On 8 cores a whole run is bound by the mismatch runs and lasts
-about 40 to 50 minutes: `make test` in a clone of this landing, before the aperture row ran at
-every corner, took 48.5 minutes and 317 CPU-minutes while other simulations shared the machine.
-The plan's budget is not met, and no bench has been cut to meet it.
+The sum is 161 to 170 CPU-minutes against the plan's 200, down from about 335. The ramp's time
+is that of its deck at a charge tolerance of 1e-13 C and a 5 ns maximum step, taken at tt with
+the drawn comparator and array; its ss_hot run is assumed 8 % longer, as it was before. The 80
+stage-1 mismatch runs are now the largest item at about a quarter of the sum.
+
+Settings
+--------
+
+ngspice caps its internal step at the print step when a transient has no maximum step, so each
+bench below states one. Each search ends on 1 mV in a window of nominal +-64 mV, wider than the
++-50 mV that the threshold rows allow, and a search that never moves one end of its window prints
+999 with a "check failed" line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - print step
+     - maximum step
+     - search
+     - before the cut
+   * - comparator
+     - 0.1 ns
+     - 2 ns
+     - 7 steps, +-64 mV
+     - 0.1 ns, 8 steps over +-128 mV
+   * - stage1
+     - 0.1 ns
+     - 1 ns
+     -
+     - 0.1 ns
+   * - aperture
+     - 0.1 ns
+     - 0.5 ns
+     - 7 steps, +-64 mV
+     - 0.1 ns, 8 steps over +-128 mV
+   * - settling
+     - 0.1 ns
+     - 0.5 ns
+     -
+     - 0.25 ns
+   * - thresholds
+     - 1 ns
+     - 1 ns
+     - 7 steps, +-64 mV
+     - 8 steps over +-128 mV
+   * - power
+     - 1 ns
+     - 4 ns
+     -
+     - 1 ns
+   * - startup
+     - 0.2 ns
+     - 2 ns
+     -
+     - 0.2 ns
+
+The comparator bench also runs at a relative tolerance of 1e-3 in place of the project's 1e-4,
+which cuts its run time to about a third again. The same tolerance moved the stage-1
+gain error by 0.012 %, more than a tenth of its margin at ff_hot, so the stage1 bench keeps 1e-4.
+The settling bench keeps a cap of 0.5 ns because at 1 ns the simulated ringing after a full-scale
+step grows past the 1.6 mV band and the settle time moves by 2 ns (by 3.3 ns at 2 ns). A larger
+cap gave the stage1 bench no further gain.
+
+Each change moves its bench's figure by less than a tenth of the margin to its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - before the cut
+     - after
+   * - comparator high / low threshold
+     - tt, schematic
+     - +3.5 / -3.5 mV
+     - +3.5 / -4.5 mV
+   * - comparator high / low threshold
+     - tt, comp and cap_s1 extracted
+     - +2.5 / -3.5 mV
+     - +3.5 / -3.5 mV
+   * - comparator high / low threshold
+     - tt, mismatch samples 1 and 2
+     - +1.5 / -1.5, +8.5 / -7.5 mV
+     - +0.5 / -1.5, +7.5 / -8.5 mV
+   * - comparator high / low threshold
+     - ss_cold, schematic
+     - +5.5 / -5.5 mV
+     - +5.5 / -5.5 mV
+   * - stage-1 gain error, D = 0 / +1 / -1
+     - tt, schematic
+     - -0.0370 / -0.0293 / -0.0215 %
+     - -0.0370 / -0.0292 / -0.0211 %
+   * - stage-1 gain error, D = 0 / +1 / -1
+     - tt, comp and cap_s1 extracted
+     - -0.0430 / -0.0348 / -0.0266 %
+     - -0.0430 / -0.0344 / -0.0265 %
+   * - stage-1 gain error, worst
+     - tt, mismatch samples 1 and 2
+     - -0.0647, -0.0470 %
+     - -0.0647, -0.0470 %
+   * - aperture skew
+     - tt, schematic
+     - 0.2548 ns
+     - 0.2555 ns
+   * - aperture skew
+     - ss_cold, schematic
+     - 0.3944 ns
+     - 0.3966 ns
+   * - aperture skew
+     - tt, comp and cap_s1 extracted
+     - 0.3284 ns
+     - 0.3274 ns
+   * - aperture skew
+     - ss_cold, comp and cap_s1 extracted
+     - 0.4803 ns
+     - 0.4796 ns
+   * - settle time
+     - tt, schematic
+     - 18.83 ns
+     - 18.84 ns
+   * - settle time
+     - ss_hot, schematic
+     - 23.64 ns
+     - 23.64 ns
+   * - worst threshold error, stages 2 to 6 and flash
+     - tt, schematic
+     - 17.5 mV
+     - 17.5 mV
+   * - supply power
+     - tt, schematic
+     - 4.860 mW
+     - 4.865 mW
+   * - startup common-mode error
+     - tt, schematic
+     - 6.35 mV
+     - 6.35 mV
+
+Extraction
+----------
+
+Once comp and cap_s1 have their layout keys, every bench simulates their Magic extraction. The
+comparator and stage1 pairs were run both ways. With the extraction the new comparator deck took
+0.18 of the old one's time (16 s against 93 s) and the new stage1 deck 0.54 (35 s against 65 s),
+against 0.18 and 0.56 on the schematic. A run of either new deck took about as long with the
+extraction as on the schematic (16 s against 16 s, and 35 s against 31 to 36 s), within the
+spread that the machine's load gives. The aperture pairs at tt and ss_cold were run with the
+extraction too (0.60 of the old deck's time), but comp was redrawn between the two runs of each
+pair, which moved some of its coupling capacitances by up to 50 aF. Every other pair above was
+run on the schematic. Each further drawn block in stage 1 (sw_s1, ota_s1) adds its extraction to
+the 80 stage-1 runs.
