@@ -22,8 +22,15 @@ proc via2 {x y} {
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
-# one device centred on x with its diffusion from yb to yb + w
-# gate contact on one side only (top or bot), so the source and drain columns can leave on the other
+# minimum-width wires from centre to centre, squared off at the ends
+proc hline {layer y x1 x2 {hw 0.07}} {
+    rect $layer [expr {min($x1,$x2)-0.07}] [expr {$y-$hw}] [expr {max($x1,$x2)+0.07}] [expr {$y+$hw}]
+}
+proc vline {layer x y1 y2} {
+    rect $layer [expr {$x-0.07}] [expr {min($y1,$y2)-0.07}] [expr {$x+0.07}] [expr {max($y1,$y2)+0.07}]
+}
+
+# one device centred on x with its diffusion from yb to yb + w, gate contact on one end only
 proc mos {name kind w l x yb gate} {
     global pin
     if {$kind eq "nfet"} {
@@ -52,6 +59,7 @@ proc mos {name kind w l x yb gate} {
     set yt [expr {$yb + $w}]
     set pin($name,l) [list [expr {$x - $off}] $yb $yt]
     set pin($name,r) [list [expr {$x + $off}] $yb $yt]
+    set pin($name,gate) $gate
     if {$gate eq "bot"} {
         set pin($name,g) [list $x [expr {$y0 + $pad}]]
     } else {
@@ -59,7 +67,18 @@ proc mos {name kind w l x yb gate} {
     }
 }
 
-# source or drain column to a level: a via onto a met2 track, or a plain met1 stub onto a strap
+# column of a device in half s (-1 left, 1 right) that faces the axis (in) or the edge (out)
+proc side {s which} {
+    if {($which eq "in") == ($s < 0)} { return r }
+    return l
+}
+
+proc colx {name side} {
+    global pin
+    return [lindex $pin($name,$side) 0]
+}
+
+# column out of the non-gate end to y, on met1, with a via at y
 proc col {name side y {via 1}} {
     global pin
     lassign $pin($name,$side) x yb yt
@@ -68,22 +87,77 @@ proc col {name side y {via 1}} {
     if {$via} { via1 $x $y }
 }
 
-proc gate {name y} {
+# column out of the non-gate end to y on li, for a source that lands on a tap ring
+proc licol {name side y} {
     global pin
-    lassign $pin($name,g) x yg
-    rect metal1 [expr {$x-0.145}] $yg [expr {$x+0.145}] $y
+    lassign $pin($name,$side) x yb yt
+    set from [expr {$y > $yt ? $yt : $yb}]
+    rect locali [expr {$x-0.085}] $from [expr {$x+0.085}] $y
+}
+
+# via at the gate end of a column, so the net can leave past the gate contact on met2
+proc endvia {name side} {
+    global pin
+    lassign $pin($name,$side) x yb yt
+    set y [expr {$pin($name,gate) eq "top" ? $yt - 0.16 : $yb + 0.16}]
+    via1 $x $y
+    return $y
+}
+
+# drains of two stacked devices joined by one straight met2 line, set off by dx from the
+# columns so that it does not run along the gate tie; returns its x
+proc joint {lower upper side {dx 0}} {
+    set x [colx $lower $side]
+    set y1 [endvia $lower $side]
+    set y2 [endvia $upper $side]
+    set xj [expr {$x + $dx}]
+    hline metal2 $y1 $x $xj 0.13
+    hline metal2 $y2 $x $xj 0.13
+    vline metal2 $xj $y1 $y2
+    return $xj
+}
+
+# two mirrored nets that cross the axis: each runs on yhi on its own side and on ylo beyond
+# the axis, one bridging on met1 and the other dropping straight down the axis. lh and rh are
+# the ends on the own side, la and ra the ends beyond the axis; k = -1 lets the right net bridge.
+proc twist {yhi ylo w lh la rh ra {k 1}} {
+    if {$k < 0} { lassign [list [expr {-$rh}] [expr {-$ra}] [expr {-$lh}] [expr {-$la}]] lh la rh ra }
+    set ym [expr {($yhi + $ylo) / 2.0}]
+    set w [expr {$k * $w}]
+    hline metal2 $yhi [expr {$k * $lh}] [expr {-$w}]
+    vline metal2 [expr {-$w}] $ym $yhi
+    via1 [expr {-$w}] $ym
+    hline metal1 $ym [expr {-$w}] $w
+    via1 $w $ym
+    vline metal2 $w $ylo $ym
+    hline metal2 $ylo $w [expr {$k * $la}]
+    hline metal2 $yhi 0 [expr {$k * $rh}]
+    vline metal2 0 $ylo $yhi
+    hline metal2 $ylo [expr {$k * $ra}] 0
+}
+
+# gate pads of two stacked devices joined by a narrow met1 line
+proc tie {lower upper} {
+    global pin
+    lassign $pin($lower,g) x y1
+    lassign $pin($upper,g) x y2
+    vline metal1 $x $y1 $y2
+}
+
+proc padvia {name} {
+    global pin
+    lassign $pin($name,g) x y
     via1 $x $y
 }
 
-# n and p gates of one column on a single met1 strip
-proc tie {nname pname} {
+# gate line reached from a via at xv on its own level y
+proc gatestub {name xv y} {
     global pin
-    lassign $pin($nname,g) x y1
-    lassign $pin($pname,g) x y2
-    rect metal1 [expr {$x-0.145}] $y1 [expr {$x+0.145}] $y2
+    via1 $xv $y
+    rect metal1 [lindex $pin($name,g) 0] [expr {$y-0.07}] $xv [expr {$y+0.07}]
 }
 
-# dummy: drain, source and gate shorted on met1, then a stub to the rail
+# dummy: drain, source and gate shorted on met1, then a stub to a rail
 proc dummy {name y {via 1}} {
     global pin
     lassign $pin($name,l) xl yb yt
@@ -96,188 +170,196 @@ proc dummy {name y {via 1}} {
     if {$via} { via1 $x $y }
 }
 
-proc track {y xs} {
-    set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0]-0.16}] [expr {$y-0.13}] [expr {[lindex $xs end]+0.16}] [expr {$y+0.13}]
-}
-
-proc riser {x y1 y2} {
-    rect metal3 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
-}
-
 proc terminal {name layer x1 y1 x2 y2 index} {
     box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     label $name FreeSans 0.2 0 0 0 c $layer
     port make $index
 }
 
-# floorplan: input row A (gates down), nmos row B (gates up), pmos row C (gates down)
-set edge 10.2
+# floorplan, bottom to top: input row A, latch nmos row B, pmos row C (latch, resets, inverters),
+# logic pmos row D, logic nmos row E. B and C face each other with their gates, and so do D and
+# E, so the gates of a column meet on a met1 tie and its drains on a met2 joint beside it.
+set edge 6.2
 set ya 0.0
-set yb 5.9
-set yc 9.6
+set yb 2.4
+set yc 7.4
+set yd 11.6
+set ye 15.0
 
-# input row: each branch has one device either side of the axis, dummies at the ends
-foreach {name w l x} {da1 2.4 0.5 -4.5  m1 2.4 0.5 -3.0  m3 2.4 0.5 -1.5  m5 4 0.15 0
-                      m2 2.4 0.5 1.5  m4 2.4 0.5 3.0  da2 2.4 0.5 4.5} {
-    mos $name nfet $w $l $x [expr {$ya - $w}] bot
+foreach s {-1 1} names {
+    {in1 m1 in2 m3 latn m6 latp m8 rsto m10 rstx m12 invn m15 invp m14
+     gp m22 gn m24 sp m23 sn m25 op m26 on m27 tail m5a da da1 db db1 dc dc1 dd dd1 de de1}
+    {in1 m2 in2 m4 latn m7 latp m9 rsto m11 rstx m13 invn m17 invp m16
+     gp m18 gn m20 sp m19 sn m21 op m28 on m29 tail m5b da da2 db db2 dc dc2 dd dd2 de de2}} {
+    foreach {key name} $names { set d($s,$key) $name }
 }
 
-# rows B and C, mirrored about the axis; columns share one gate net
-set pitch 1.2
-foreach {col nl nr nw nlen pl pr pw plen} {
-    1 m6 m7 2 0.3  m8 m9 2 0.3
-    2 db1 db2 2 0.3  m10 m11 1 0.15
-    3 {} {} 0 0  m12 m13 1 0.15
-    4 m15 m17 0.42 0.15  m14 m16 0.42 0.15
-    5 m24 m20 0.42 0.15  m22 m18 0.84 0.15
-    6 m25 m21 0.42 0.15  m23 m19 0.84 0.15
-    7 m27 m29 0.5 0.15  m26 m28 1 0.15
-    8 db3 db4 0.5 0.15  dc1 dc2 1 0.15} {
-    set x [expr {$col * $pitch - 0.4}]
-    if {$nl ne ""} {
-        mos $nl nfet $nw $nlen -$x [expr {$yb - $nw}] top
-        mos $nr nfet $nw $nlen $x [expr {$yb - $nw}] top
+foreach s {-1 1} {
+    # input row: signal pair outside, threshold pair inside, so each branch has a device on
+    # each side and each pair sits symmetric about the axis
+    foreach {key x} {da 4.5 in1 3.1 in2 1.7} {
+        mos $d($s,$key) nfet 2.4 0.5 [expr {$s * $x}] [expr {$ya - 2.4}] bot
     }
-    mos $pl pfet $pw $plen -$x $yc bot
-    mos $pr pfet $pw $plen $x $yc bot
+    # the tail switch drawn as two halves, so that the row stays symmetric
+    mos $d($s,tail) nfet 2 0.15 [expr {$s * 0.5}] [expr {$ya - 2}] bot
+    # row B, gates up, tops aligned
+    mos $d($s,latn) nfet 2 0.3 [expr {$s * 1.65}] $yb top
+    mos $d($s,invn) nfet 0.42 0.15 [expr {$s * 3.85}] [expr {$yb + 1.58}] top
+    mos $d($s,db) nfet 0.42 0.15 [expr {$s * 4.95}] [expr {$yb + 1.58}] top
+    # row C, bottoms aligned, with the reset gates up where clk runs
+    mos $d($s,rstx) pfet 1 0.15 [expr {$s * 0.55}] $yc top
+    mos $d($s,latp) pfet 2 0.3 [expr {$s * 1.65}] $yc bot
+    mos $d($s,rsto) pfet 1 0.15 [expr {$s * 2.75}] $yc top
+    mos $d($s,invp) pfet 0.42 0.15 [expr {$s * 3.85}] $yc bot
+    mos $d($s,dc) pfet 0.42 0.15 [expr {$s * 4.95}] $yc bot
+    # rows D and E
+    foreach {key w x} {sp 0.84 1.0 op 1 2.2 gp 0.84 3.6 dd 0.84 4.9} {
+        mos $d($s,$key) pfet $w 0.15 [expr {$s * $x}] [expr {$yd - $w}] top
+    }
+    foreach {key w x} {sn 0.42 1.0 on 0.5 2.2 gn 0.42 3.6 de 0.42 4.9} {
+        mos $d($s,$key) nfet $w 0.15 [expr {$s * $x}] $ye bot
+    }
 }
 
-# rings: substrate taps around rows A and B, n-well and its taps around row C
-box -${edge}um -4.95um ${edge}um 6.85um
+# rings: substrate taps around rows A and B and around row E, n-well and its taps around C and D
+box -${edge}um -4.95um ${edge}um 5.15um
 sky130::subconn_guard_draw
-box -${edge}um 8.6um ${edge}um 13.1um
+box -${edge}um 6.7um ${edge}um 12.3um
 sky130::nwell_draw
+box -${edge}um 14.3um ${edge}um 15.9um
+sky130::subconn_guard_draw
 foreach x [list -$edge $edge] {
-    rect metal1 [expr {$x-0.2}] -4.95 [expr {$x+0.2}] 6.85
-    rect viali [expr {$x-0.085}] -4.6 [expr {$x+0.085}] 6.5
+    foreach {y1 y2} {-4.95 5.15 6.7 12.3 14.3 15.9} {
+        rect metal1 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+        rect viali [expr {$x-0.085}] [expr {$y1+0.35}] [expr {$x+0.085}] [expr {$y2-0.35}]
+    }
+    # the two substrate rings joined over the n-well ring
+    via1 $x 4.6
+    via1 $x 14.8
+    vline metal2 $x 4.6 14.8
 }
-rect metal1 [expr {-$edge-0.2}] 12.9 [expr {$edge+0.2}] 13.3
-rect viali [expr {-$edge+0.35}] 13.015 [expr {$edge-0.35}] 13.185
+rect metal1 [expr {-$edge-0.2}] 15.7 [expr {$edge+0.2}] 16.1
+rect viali [expr {-$edge+0.35}] 15.815 [expr {$edge-0.35}] 15.985
 
-# channel between rows A and B, lower half: row A
-col m5 r 0.45
-dummy da1 0.45
-dummy da2 0.45
-via1 -$edge 0.45
-via1 $edge 0.45
-track 0.45 [list -$edge $edge]
-# xa on the inner columns of the outer pair, xb on the outer columns of the inner pair.
-# The xb stubs are longer, so the xa track runs 0.2 um past its last via: without that
-# trim the extracted comparator showed -3.3 mV of offset, with it about -0.1 mV (tt).
-col m1 r 0.9
-col m4 l 0.9
-track 0.9 {-2.8 2.8}
-foreach {n s} {m1 l m3 r m5 l m2 l m4 r} { col $n $s 1.35 }
-track 1.35 {-3.395 3.395}
-col m3 l 1.8
-col m2 r 1.8
-track 1.8 {-2.605 2.605}
+# channel between rows A and B: tail, vss, then xa and xb crossing the axis
+foreach x [list -$edge $edge] { via1 $x 0.9 }
+hline metal2 0.9 -$edge $edge 0.13
+foreach s {-1 1} {
+    col $d($s,tail) [side $s in] 0.4
+    col $d($s,tail) [side $s out] 0.9
+    dummy $d($s,da) 0.9
+    dummy $d($s,db) 0.9
+    col $d($s,invn) [side $s in] 0.9
+    col $d($s,in1) [side $s out] 0.4
+    col $d($s,in2) [side $s out] 0.4
+    col $d($s,in1) [side $s in] 2.1
+    col $d($s,latn) [side $s in] 2.1
+    col $d($s,in2) [side $s in] 1.4
+}
+hline metal2 0.4 [colx m1 l] [colx m2 r]
+twist 2.1 1.4 0.4 [colx m1 r] [colx m4 l] [colx m2 l] [colx m3 r]
 
-# channel between rows A and B, upper half: row B
-foreach {n s} {m15 l m17 r m24 r m20 l m25 l m21 r m27 r m29 l} { col $n $s 2.3 }
-foreach n {db1 db2 db3 db4} { dummy $n 2.3 }
-via1 -$edge 2.3
-via1 $edge 2.3
-track 2.3 [list -$edge $edge]
-col m6 r 2.75
-col m7 l 2.75
-col m15 r 2.75
-col m17 l 2.75
-track 2.75 {-0.505 -1.5}
-track 2.75 {0.505 1.5}
-track 2.75 {-4.18 -4.9}
-track 2.75 {4.18 4.9}
-col m6 l 3.2
-col m7 r 3.2
-col m27 l 3.2
-col m29 r 3.2
-track 3.2 {-1.095 -2.6}
-track 3.2 {1.095 2.6}
-track 3.2 {-8.22 -8.6}
-track 3.2 {8.22 8.6}
-foreach {n s} {m24 l m25 r m20 r m21 l} { col $n $s 3.65 }
-track 3.65 {-5.82 -6.58 -6.2}
-track 3.65 {5.82 6.58 6.2}
+# channel between rows B and C
+foreach s {-1 1} {
+    set o [expr {-$s}]
+    tie $d($s,latn) $d($s,latp)
+    tie $d($s,invn) $d($s,invp)
+    set joint($s,o) [joint $d($s,latn) $d($s,latp) [side $s out] [expr {$s * 0.2}]]
+    set joint($s,i) [joint $d($s,invn) $d($s,invp) [side $s out] [expr {$s * 0.28}]]
 
-# channel between rows B and C: gate nets
-foreach {n p} {m6 m8 m7 m9 m15 m14 m17 m16 m24 m22 m20 m18 m25 m23 m21 m19 m27 m26 m29 m28} {
-    tie $n $p
-}
-# sq and sqb swing in opposite directions, so other nets run between their tracks
-foreach {n y} {m25 6.6 m29 6.6  m15 7.05 m7 7.05  m24 7.5 m20 7.5  m6 7.95 m17 7.95
-               m27 8.4 m21 8.4  m10 8.85 m11 8.85 m12 8.85 m13 8.85} {
-    gate $n $y
-}
-track 6.6 {-6.8 8.0 6.2}
-track 7.05 {-4.4 0.8 -2.6}
-track 7.5 {-5.6 -4.9}
-track 7.5 {5.6 4.9}
-track 7.95 {-0.8 4.4 2.6}
-track 8.4 {-8.0 6.8 -6.2}
-track 8.85 {-3.2 3.2 0}
+    # xa to its reset device over row B
+    set x [colx $d($s,latn) [side $s in]]
+    set top [endvia $d($s,latn) [side $s in]]
+    vline metal2 $x $top 5.35
+    col $d($s,rstx) [side $s out] 5.35
+    hline metal2 5.35 $x [colx $d($s,rstx) [side $s out]]
 
-# channel above row C, and vdda on the top strap
-foreach {n s} {m8 l m9 r m10 l m11 r m12 l m13 r m14 l m16 r m22 r m18 l m26 r m28 l} {
-    col $n $s 13.1 0
-}
-foreach n {dc1 dc2} { dummy $n 13.1 0 }
-foreach {n s} {m8 r m9 l m10 r m11 l m14 r m16 l m22 l m18 r m23 r m19 l m26 l m28 r} {
-    col $n $s 12.05
-}
-track 12.05 {-0.505 -1.78 -2.6}
-track 12.05 {0.505 1.78 2.6}
-track 12.05 {-4.18 -4.9}
-track 12.05 {4.18 4.9}
-track 12.05 {-5.82 -6.58}
-track 12.05 {5.82 6.58}
-track 12.05 {-8.22 -8.6}
-track 12.05 {8.22 8.6}
-foreach {n s} {m12 r m13 l m23 l m19 r} { col $n $s 12.5 }
-track 12.5 {-2.98 -1.5}
-track 12.5 {2.98 1.5}
-track 12.5 {-7.02 -6.2}
-track 12.5 {7.02 6.2}
+    # oa to the inverter, its reset and the far half of the latch
+    gatestub $d($s,invn) [expr {$s * 3.45}] 6.45
+    gatestub $d($o,latn) [expr {$o * 1.3}] 5.75
+    col $d($s,rsto) [side $s in] 6.45
 
-# met3 risers between the channels, one per net, mirrored
-foreach {x y1 y2 levels} {
-    1.5 0.9 12.5 {1.8 2.75 12.5}
-    2.6 3.2 12.05 {3.2 7.95 12.05}
-    4.9 2.75 12.05 {2.75 7.5 12.05}
-    6.2 3.65 12.5 {3.65 6.6 12.5}
-    8.6 3.2 13.6 {3.2 12.05}} {
-    riser $x $y1 $y2
-    foreach y $levels { via2 $x $y }
+    licol $d($s,rstx) [side $s in] 6.7
+    licol $d($s,rsto) [side $s out] 6.7
+    foreach key {latp invp} { col $d($s,$key) [side $s in] 9.85 0 }
+    dummy $d($s,dc) 9.85 0
+    foreach key {rstx rsto} { padvia $d($s,$key) }
 }
-foreach {x y1 y2 levels} {
-    -1.5 0.9 12.5 {0.9 2.75 12.5}
-    -2.6 3.2 12.05 {3.2 7.05 12.05}
-    -4.9 2.75 12.05 {2.75 7.5 12.05}
-    -6.2 3.65 12.5 {3.65 8.4 12.5}
-    -8.6 3.2 13.6 {3.2 12.05}} {
-    riser $x $y1 $y2
-    foreach y $levels { via2 $x $y }
-}
+twist 6.45 5.75 0.385 -3.45 1.3 3.45 -1.3
 
-# inputs and clock leave at the bottom edge; clk climbs to the reset gates at x = 0
-foreach n {m1 m2 m3 m4 m5} {
+# clk: up the axis from the bottom edge to the reset gates above row C
+lassign $pin(m10,g) x yclk
+hline metal2 $yclk [colx m10 l] [colx m11 r]
+foreach n {m1 m2 m3 m4} {
     lassign $pin($n,g) x y
     rect metal1 [expr {$x-0.145}] -5.6 [expr {$x+0.145}] $y
 }
+lassign $pin(m5a,g) x y
+rect metal1 -0.145 -5.6 0.145 [expr {$y+0.115}]
+rect metal1 $x [expr {$y-0.115}] [expr {-$x}] [expr {$y+0.115}]
 via1 0 -5.2
 via2 0 -5.2
-riser 0 -5.2 8.85
-via2 0 8.85
+rect metal3 -0.2 -5.2 0.2 $yclk
+via2 0 $yclk
+
+# vdda strap between rows C and D
+rect metal1 -$edge 9.75 $edge 9.95
+
+# rows D and E
+foreach s {-1 1} {
+    set o [expr {-$s}]
+    foreach {p n} {sp sn op on gp gn} {
+        tie $d($s,$p) $d($s,$n)
+    }
+    set joint($s,s) [joint $d($s,sp) $d($s,sn) [side $s out] [expr {$s * 0.28}]]
+    set joint($s,q) [joint $d($s,op) $d($s,on) [side $s out] [expr {$s * 0.2}]]
+
+    # pb between the two series pmos, under row D
+    foreach key {sp gp} { col $d($s,$key) [side $s in] 10.3 }
+    hline metal2 10.3 [colx $d($s,sp) [side $s in]] [colx $d($s,gp) [side $s in]]
+
+    # rails
+    foreach {key which} {op in gp out} { col $d($s,$key) [side $s $which] 9.85 0 }
+    foreach {key which} {sn in on in gn out} { col $d($s,$key) [side $s $which] 15.9 0 }
+    dummy $d($s,dd) 9.85 0
+    dummy $d($s,de) 15.9 0
+
+    # sqb to the second pull-down and the q inverter's gate
+    set pull [colx $d($s,gn) [side $s in]]
+    set y [endvia $d($s,gn) [side $s in]]
+    vline metal2 $pull $y 13.05
+    set a [expr {$s * 1.7}]
+    set b [expr {$s * 3.15}]
+    hline metal2 13.05 $joint($s,s) $a
+    hline metal2 13.05 $pull $b
+    via1 $a 13.05
+    via1 $b 13.05
+    hline metal1 13.05 $a $b
+    gatestub $d($o,sp) [expr {$o * 0.9}] 13.35
+
+    # ia from the inverter joint, on met3 over rows C and D
+    set x $joint($s,i)
+    set xv [expr {$s * 4.15}]
+    via2 $x 6.0
+    rect metal3 [expr {$x-0.2}] 6.0 [expr {$x+0.2}] 12.8
+    rect metal3 [expr {min($x,$xv)-0.2}] 12.4 [expr {max($x,$xv)+0.2}] 12.8
+    via2 $xv 12.6
+    gatestub $d($s,gp) $xv 12.6
+}
+twist 14.05 13.35 0.45 $joint(-1,s) 0.9 $joint(1,s) -0.9
 
 # ports, in the schematic's order
 set i 1
-foreach {name x} {inp -3.0 inn 1.5 tp -1.5 tn 3.0 clk 0} {
+foreach {name x} {inp -3.1 inn 3.1 tp -1.7 tn 1.7 clk 0} {
     terminal $name metal1 [expr {$x-0.145}] -5.6 [expr {$x+0.145}] -5.3 $i
     incr i
 }
-terminal q metal3 -8.8 13.2 -8.4 13.6 6
-terminal qb metal3 8.4 13.2 8.8 13.6 7
-terminal vdda metal1 -0.5 12.9 0.5 13.3 8
+foreach {name s} {q -1 qb 1} {
+    set x $joint($s,q)
+    terminal $name metal2 [expr {$x-0.07}] 13.1 [expr {$x+0.07}] 13.4 $i
+    incr i
+}
+terminal vdda metal1 -0.5 9.75 0.5 9.95 8
 terminal vss metal1 [expr {-$edge-0.2}] 0 [expr {-$edge+0.2}] 1 9
 
 select top cell

@@ -523,4 +523,5 @@ C {devices/lab_pin.sym} 1100 1420 0 0 {name=l114 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1140 1450 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 1420 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {q is high when inp - inn exceeds tp - tn
-layout: M1 to M4 common centroid (abba / baab), dummies at both ends} 100 1900 0 0 0.25 0.25 {}
+layout: input row dummy, M1, M3, M5, M4, M2, dummy, with M5 drawn as two halves
+each pair mirrored about the axis, so that xa and xb each take one device on either side} 100 1900 0 0 0.25 0.25 {}
