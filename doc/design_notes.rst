@@ -164,6 +164,16 @@ Unlike states compared
    always carried a 0.8 V step. The stimulus now has a balanced cycle, and each operating point
    is compared with the clocked cycle of the same output.
 
+Settling read on a coarse step
+   With the transient step capped at 2 ns the simulated ringing after a full-scale step peaked
+   at 1.84 mV against 1.30 mV, past the 1.6 mV band, and the settle time moved by 3.3 ns (2.0 ns
+   at a 1 ns cap). The truncation-error control allows about 0.5 mV at a relative tolerance of
+   1e-4. The settling bench caps the step at 0.5 ns, which moves it by 0.01 ns.
+
+Stage-1 gain error at a looser tolerance
+   A relative tolerance of 1e-3 moved the stage-1 gain error by 0.012 %, more than a tenth of its
+   margin at ff_hot, so the stage1 bench keeps 1e-4 while the comparator bench runs at 1e-3.
+
 Stage switch networks
 ---------------------
 
@@ -265,9 +275,35 @@ Comparator outputs coupled along a shared track
    double. Other nets were placed between them, which gave 0.8 fF and 1.98 ns.
 
 Comparator decision time on the extraction
-   The extracted comparator decides in 1.42 ns at tt against 0.78 ns on the schematic, because
-   each internal node carries about 7 fF of wiring, mostly metal3 risers on oa/ob, ia/ib and
-   sq/sqb.
+   The first drawn comparator decided in 1.42 ns at tt and 1.98 ns at ss_cold against 0.78 ns
+   on the schematic at tt, a 1 % margin to the 2 ns row. Each internal node carried about 7 fF
+   of wiring, mostly metal3 risers on oa/ob, ia/ib and sq/sqb. The cell was redrawn as stacked
+   rows whose gates and drains meet on straight metal1 and metal2 lines, with each crossing pair
+   (xa/xb, oa/ob, sq/sqb) crossing the axis the same way through one short bridge. The wiring
+   fell from 69 to 49 fF in all (xa and xb 4.36 and 4.29 fF), and the decision time to 1.16 ns
+   at tt and 1.66 ns at ss_cold.
+
+Offset of the reworked comparator
+   The first rework decided in 1.944 ns on one polarity and 1.563 ns on the other at ss_cold.
+   oa and ob crossed on tracks at different heights, the xa and xb links ran at different
+   heights, and the single tail device put its tail column beside one branch's drain (xb to
+   tail 1.61 fF against 1.07 fF). The crossings were mirrored and the tail device drawn as two
+   mirrored halves, which gives 1.652 and 1.658 ns. Flipping only one of the crossings left
+   more than 1.5 mV of offset, so both cross the same way.
+
+Lighter latch nodes push stage thresholds outward
+   With 3 fF less wiring on xa and xb the kickback grew, and the worst threshold of stages 2 to 6
+   moved from 9.5 to 12.5 mV at tt (stages 3 and 5). A scratch run with 3.1 fF added back on each
+   node gave 10.5 mV at a cost of 0.015 ns at ss_cold. The row holds by a wide margin, so no load
+   was added.
+
+Mismatch draws follow the extracted device order
+   Every layout revision gives each device a new mismatch draw, because ngspice hands the draws
+   out in the order of the extracted devices. The 20-sample rows therefore move with each
+   redraw: the first drawn comparator gave 34.99 and -24.76 mV at ss_cold and the reworked one
+   26.56 and -43.87 mV. In a scratch rerun that gave each device of both layouts the same draw,
+   the layout moved each sample by +0.35 +- 0.59 mV (high) and -1.25 +- 0.44 mV (low), with the
+   same sigma (34.51 and -35.79 mV against 35.14 and -37.17 mV).
 
 Dummy ring split into several nets
    Metal3 bridges drawn in the array's top cell that only touched a unit's plate did not connect,

@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 120 1390 0 1 {name=l89 sig_type=std_logic lab=replica_p}
 C {devices/lab_pin.sym} 80 1420 0 0 {name=l90 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 120 1450 0 1 {name=l91 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 120 1420 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {lvt tg 15/45, always on, between the replica gate and cinp. With the gate it puts (R_TG + R_top) C of the MDAC on C1, so cinp lags the input as Cs does at every corner. On the vcm side of C1 it added no lag at the node the comparators read} 140 1460 0 0 0.15 0.15 {}
+T {lvt tg 15/45, always on, between the replica gate and cinp. With the gate it puts the MDAC's (R_TG + R_top) on C1, so cinp lags the input by the MDAC's lag and the comparator's own delay at every corner. On the vcm side of C1 it added no lag at the node the comparators read} 140 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1420 0 0 {name=MP12
 L=0.35
 W=45
@@ -486,11 +486,11 @@ C {devices/lab_pin.sym} 460 1670 0 1 {name=l101 sig_type=std_logic lab=replica_n
 C {devices/lab_pin.sym} 420 1640 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 1610 0 1 {name=l103 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 460 1640 0 1 {name=l104 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=C1 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1610 0 1 {name=l105 sig_type=std_logic lab=cinp}
 C {devices/lab_pin.sym} 780 1670 0 1 {name=l106 sig_type=std_logic lab=vcm}
-T {15.6 x 15.6 (0.5 pF), returned straight to vcm. At half this area the comparators kicked cinp through the series resistance and moved the thresholds 9.5 mV out at tt} 820 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1640 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {19.6 x 19.6 (0.77 pF), returned straight to vcm. Half again the MDAC's RC, so the lag of cinp also covers the drawn comparator's later decision (skew 0.49 ns at ss_cold at 0.5 pF, 0.24 ns here). At 0.25 pF the comparators kicked cinp and moved the thresholds 9.5 mV out at tt} 820 1680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1640 0 0 {name=C2 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1610 0 1 {name=l107 sig_type=std_logic lab=cinn}
 C {devices/lab_pin.sym} 1120 1670 0 1 {name=l108 sig_type=std_logic lab=vcm}
 T {as C1} 1160 1680 0 0 0.15 0.15 {}
