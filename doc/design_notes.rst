@@ -305,6 +305,15 @@ Mismatch draws follow the extracted device order
    the layout moved each sample by +0.35 +- 0.59 mV (high) and -1.25 +- 0.44 mV (low), with the
    same sigma (34.51 and -35.79 mV against 35.14 and -37.17 mV).
 
+Aperture skew on the drawn comparator
+   With comp and cap_s1 extracted the aperture bench gave 0.49 ns at ss_cold against the 0.5 ns
+   row (0.39 ns on the schematic). The drawn comparator integrates longer before it latches, so
+   it samples later than the MDAC, and the replica matched only the MDAC's sampling RC. The
+   replica capacitors C1 and C2 in sw_s1 were raised from 0.5 to 0.77 pF, so that the lag of
+   cinp also covers the comparator's delay. The skew is now 0.23 ns at tt, 0.24 ns at ss_cold,
+   0.23 ns at ss_hot and 0.25 ns at ff_hot (0.38 ns at ss_cold with 0.65 pF), and the 20-sample
+   thresholds at ss_cold moved from 26.6 and -43.9 mV to 24.4 and -41.8 mV.
+
 Dummy ring split into several nets
    Metal3 bridges drawn in the array's top cell that only touched a unit's plate did not connect,
    because Magic joins a parent's shapes to a child's only where they overlap. The bridges now

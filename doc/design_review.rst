@@ -40,8 +40,9 @@ yet says so, and its row stands in signoff/pending.
      - sign-off CPU time past budget
      - high
      - short benches, 200 CPU-minutes in all, 15 minutes a run
-     - doc/cpu_time.rst: about 335 CPU-minutes and a 16 to 17 minute ramp run, so the budget
-       is not met
+     - doc/cpu_time.rst: a whole run of siacor's configuration took about 155 CPU-minutes and
+       25 minutes on 8 cores with comp and cap_s1 extracted, its longest run a ramp run of under
+       9 minutes
    * - R6
      - swapped Cs/Cf units leave LVS isomorphic
      - high
@@ -58,8 +59,9 @@ yet says so, and its row stands in signoff/pending.
      - 20-sample 3-sigma estimate lands either side of 50 mV
      - medium
      - comparator budget abs(mean) + 3 sigma <= 38 mV
-     - comparator rows, 20 samples at every corner; the 300-sample run outside CI is not run
-       (about 14 CPU-hours a corner with the present bench)
+     - comparator rows, 20 samples at every corner (worst -44.1 mV on the extracted comparator,
+       whose low instance drew a sigma of 10 to 12 mV); the 300-sample run outside CI is not run
+       (about 80 CPU-minutes a corner with the present bench)
    * - R9
      - gain-error step at the limit is 2.4 mV
      - low
@@ -130,8 +132,8 @@ yet says so, and its row stands in signoff/pending.
      - a comparator path lagging the MDAC by 7 ns passes every DC threshold bench
      - high
      - each stage-1 threshold is bisected again on both slopes of a 4.9 MHz sine
-     - aperture_skew, a row of the project's own at every corner (0.270 ns at tt, worst
-       0.362 ns at ss_cold)
+     - aperture_skew, a row of the project's own at every corner (0.23 ns at tt, worst
+       0.249 ns at ff_hot with comp and cap_s1 extracted and the replica at 0.77 pF)
    * - R21
      - once cap_s1 is drawn every bench simulates its extraction, so a fault planted in the
        schematic alone no longer moves sndr

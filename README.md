@@ -17,87 +17,123 @@ to 1.89 V over -40 to 105 C.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells, hand-written SPICE above them, kit
-devices with junction areas and estimated wire loads), run with `signoff` on this project's
-benches. Nothing is drawn or extracted yet. Rows run at tt, ss_cold (1.71 V, -40 C), ss_hot
-(1.71 V, 105 C) and ff_hot (1.89 V, 105 C); rows marked 20 samples run a fixed-seed mismatch set
-at each corner.
+The comparator (comp) and the stage-1 capacitor array (cap_s1) are drawn in Magic and pass DRC and
+LVS on their own configurations. Every bench simulates their Magic extraction, so all fifteen
+comparators and the stage-1 array of each run below are extracted layout. The rest of the macro
+is schematic (xschem leaf cells, hand-written SPICE above them, kit devices with junction areas
+and estimated wire loads). Rows run at tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and
+ff_hot (1.89 V, 105 C), and rows marked 20 samples run a fixed-seed mismatch set at each corner.
+The worst figures come from one `signoff run signoff/siacor.toml` of this landing.
 
-| row | limit | worst | where | bench |
-|---|---|---|---|---|
-| ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | ramp |
-| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | ramp |
-| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | ramp |
-| stage1_gain_error (20 samples) | +-0.25 % | -0.166 % | ff_hot | stage1 |
-| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 23.6 ns | ss_hot | settling |
-| ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.8 dB | ota_s1, ss_hot | ota |
-| ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 62.9 deg | ota_s1, ff_hot | ota |
-| ota_cm_phase_margin | >= 45 deg | 74.9 deg | ota_s1, ff_hot | ota |
-| startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 10.8 mV | ota_s2, ss_hot | startup |
-| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 26.4 mV | ss_cold | comparator |
-| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -24.7 mV | ss_cold | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.86 mW | tt | power |
-| sndr near fs/2, from the model | >= 46 dB | 48.97 dB | ss_cold | model |
-| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 0.83 mV | ss_cold | model |
-| sndr_stretch, from the model | >= 48 dB | 48.97 dB | ss_cold | model |
-| dnl_stretch, from the model | <= 0.5 LSB | 0.084 LSB | ff_hot | model |
-| logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | logic |
-| logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | logic |
-| logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | flow |
-| logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | flow |
-| logic_route (violations after detailed routing) | 0 | 0 | | flow |
-| stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 13.5 mV | stage 3, tt | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.362 ns | ss_cold | aperture |
-| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | ramp |
+| row | limit | worst | where | view | bench |
+|---|---|---|---|---|---|
+| ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | comp, cap_s1 extracted | ramp |
+| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | comp, cap_s1 extracted | ramp |
+| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | comp, cap_s1 extracted | ramp |
+| stage1_gain_error (20 samples) | +-0.25 % | -0.149 % | ff_hot | comp, cap_s1 extracted | stage1 |
+| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 24.3 ns | ss_hot | comp, cap_s1 extracted | settling |
+| ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.8 dB | ota_s1, ss_hot | schematic | ota |
+| ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 62.9 deg | ota_s1, ff_hot | schematic | ota |
+| ota_cm_phase_margin | >= 45 deg | 74.9 deg | ota_s1, ff_hot | schematic | ota |
+| startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 10.8 mV | ota_s2, ss_hot | schematic | startup |
+| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 24.4 mV | ss_cold | comp, cap_s1 extracted | comparator |
+| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -44.1 mV | ss_hot | comp, cap_s1 extracted | comparator |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.85 mW | tt | comp, cap_s1 extracted | power |
+| sndr near fs/2 | >= 46 dB | 48.92 dB | ss_cold | model | model |
+| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 0.67 mV | ff_hot | model against comp, cap_s1 extracted | model |
+| sndr_stretch | >= 48 dB | 48.92 dB | ss_cold | model | model |
+| dnl_stretch | <= 0.5 LSB | 0.09 LSB | ff_hot | model | model |
+| logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | RTL | logic |
+| logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | RTL | logic |
+| logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | routed logic | flow |
+| logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | routed logic | flow |
+| logic_route (violations after detailed routing) | 0 | 0 | | routed logic | flow |
+| stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 12.5 mV | stages 3 and 5, tt | comp extracted | thresholds |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.249 ns | ff_hot | comp, cap_s1 extracted | aperture |
+| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | comp, cap_s1 extracted | ramp |
+| stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | comp, cap_s1 extracted | stage1 |
+| stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | comp, cap_s1 extracted | stage1 |
 
-The worst figures come from `signoff sim signoff/siacor.toml BENCH --corner C` runs at every
-corner that the row names. The ramp, comparator, stage1, settling, power and model figures were
-taken before the stage-1 comparator replica was rebuilt for the aperture skew; without mismatch
-that change moved the stage-1 thresholds by 1 mV, the gain error by under 0.002 % and the settle
-time by 0.05 ns (see doc/design_notes.rst). The landing's CI run repeats every row.
 The model's SNDR and agreement come from its own block simulations at the corner (OTA gain curve,
-bandwidth, slew and an estimate of its noise from .noise, sampling switch, reference ladder,
-capacitors read from the netlist) and one stage-1 transistor run. The power figure uses the
-synthesised logic without its clock tree and wiring; a scratch run of the routed netlist with its
-extracted wire load drew about 0.05 mW on VDDD against 0.02 mW, so the macro's total is near
-4.9 mW. The logic slack comes from the routed layout of the logic block, timed by the flow at
-the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
+bandwidth, slew and an estimate of its noise from .noise, sampling switch, reference ladder, the
+drawn array's Cs and Cf read from its extraction) and one stage-1 transistor run. The power
+figure uses the synthesised logic without its clock tree and wiring; a scratch run of the routed
+netlist with its extracted wire load drew about 0.05 mW on VDDD against 0.02 mW, so the macro's
+total is near 4.9 mW. The logic slack comes from the routed layout of the logic block, timed by
+the flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
+
+The low-threshold row holds by 5.9 mV. Its 20 samples give the low comparator a sigma of 10.1 to
+12.0 mV about a mean of -8 to -10 mV at the four corners, against 5.5 to 6.8 mV about +1.5 to
++4 mV for the high comparator of the same stage. The two are the same cell, and each redraw of
+the comparator hands the mismatch draws to its devices in a new order, so the 20-sample figure
+moves with the layout (-24.8 mV for the first drawn comparator at ss_cold, -43.9 mV for the
+present one, and -35.8 against -37.2 mV when both were given the same draws). The 300-sample run
+that would settle the comparator's true spread has not been run.
 
 Not met, and listed in signoff/pending:
 
-- Stage 1 is not drawn, so no row is yet judged on an extracted layout.
+- ota_s1, sw_s1 and the assembled stage-1 core are not drawn yet, so the specification's binding
+  stage-1 rows (gain error, settling, comparator thresholds) are judged with only comp and cap_s1
+  extracted, not yet on the extracted core.
+
+### Drawn cells
+
+Each drawn cell has a configuration of kind analog (signoff/comp.toml, signoff/cap_s1.toml) that
+runs DRC, LVS and extraction on it and holds one row on the block alone, at tt, ss_cold and
+ff_hot. `make layout` draws both from their Magic scripts in layout/.
+
+| cell | area | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| comp | 280.7 um2 | decision time at 5 mV overdrive on sw_s1's encoder load | < 2 ns | 1.16 ns | 1.66 ns | 0.89 ns |
+| cap_s1 | 5890 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
+
+The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
+dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
+latch and output inverters sit in stacked rows mirrored about the same axis inside substrate
+and n-well tap rings. The array is the plan's 6 x 6: sixteen 0.125 pF units in a 4 x 4
+common-centroid core (rows A B D C, B A C D, D C A B, C D B A with A = Cs+, B = Cf+, C = Cs-,
+D = Cf-) inside twenty dummy units tied to VSS. Its extraction gives SUMP and SUMN 19.9 and
+19.6 fF to ground. Planted fault 3 wires one Cf+ unit's bottom plate to the Cs+ bus, and the
+array's lvs item fails on it.
+
+![comp, drawn](doc/layout_comp.png) ![cap_s1, drawn](doc/layout_cap_s1.png)
+
+The pictures are rendered by `make layout_png` (`siacor/layout_png.py`) from the GDS that
+`make layout` builds.
 
 ### Stage 1 at tt
 
 | figure | tt | run |
 |---|---|---|
-| gain error, D = 0 / +1 / -1 regions | -0.037 / -0.029 / -0.022 % | stage1, no mismatch |
-| DAC gain from the D = +-1 pairs | 0.99978 | stage1, no mismatch |
-| DAC state against B1B0, six conversions | 0 errors | stage1 |
-| settle time, worst of six steps | 18.8 ns | settling |
-| comparator thresholds (errors from +-0.2 V) | +2.5 / -2.5 mV | comparator, no mismatch |
-| input gate on-resistance over 0.5 to 1.3 V | 56.6 to 76.5 ohm (swing 19.8 ohm) | sw_ron |
-| top-plate switch, sampling time constant | 101 ohm, 0.18 ns | sw_ron |
-| comparator path behind the MDAC, high / low threshold | 0.262 / 0.270 ns | aperture |
+| gain error, D = 0 / +1 / -1 regions | -0.043 / -0.035 / -0.027 % | stage1, no mismatch |
+| DAC gain from the D = +-1 pairs | 0.99967 | stage1, no mismatch |
+| settle time, worst of six steps | 19.4 ns | settling |
+| comparator thresholds (errors from +-0.2 V) | +2.5 / -3.5 mV | comparator, no mismatch |
+| input gate on-resistance over 0.5 to 1.3 V | 56.6 to 76.5 ohm (swing 19.8 ohm) | sw_ron, schematic |
+| top-plate switch, sampling time constant | 101 ohm, 0.18 ns | sw_ron, schematic |
+| comparator path behind the MDAC, high / low threshold | 0.230 / 0.228 ns | aperture |
 
-At ss_cold the sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns sampling time
-constant, against the plan's 150 ohm and 1 ns.
+Except where the run says schematic, these figures have comp and cap_s1 extracted. At ss_cold
+the sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns sampling time constant,
+against the plan's 150 ohm and 1 ns. The comparators see the input through a replica whose
+0.77 pF capacitors give it half again the MDAC's sampling time constant, so that its lag also
+covers the drawn comparator's later decision.
 
 ### Comparator thresholds of stages 2 to 6 and the flash
 
-Errors against each comparator's nominal threshold, from the thresholds bench (DC bisection in
-2-cycle steps, each comparator inside its own stage, no mismatch, resolution about 2 mV).
+Errors against each comparator's nominal threshold at tt, from the thresholds bench (DC bisection
+in 2-cycle steps, each comparator inside its own stage, no mismatch, resolution 1 mV, comp
+extracted).
 
 | stage | high (+0.2 V) | low (-0.2 V) |
 |---|---|---|
 | 2 | +1.5 mV | -1.5 mV |
-| 3 | +13.5 mV | -13.5 mV |
-| 4 | +10.5 mV | -9.5 mV |
-| 5 | +13.5 mV | -13.5 mV |
-| 6 | +10.5 mV | -9.5 mV |
+| 3 | +12.5 mV | -12.5 mV |
+| 4 | +9.5 mV | -9.5 mV |
+| 5 | +12.5 mV | -12.5 mV |
+| 6 | +9.5 mV | -9.5 mV |
 
-The flash's thresholds at +0.4, 0 and -0.4 V are within 1.5 mV. At ss_cold stages 3 to 6 lie
-19.5 to 23.5 mV outward, stage 2 5.5 mV and the flash 0.5 mV.
+The flash's thresholds at +0.4, 0 and -0.4 V are within 1.5 mV.
 
 ### Whole converter
 
@@ -105,12 +141,13 @@ The ramp bench converts the centres of codes round(255 i / 31), i = 0 to 31, one
 raises TEST in the middle of a frame while six more levels step unevenly. At every corner each
 of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames decode with
 no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
-codes. A run takes 16 to 17 CPU-minutes.
+codes. A run takes about 9 CPU-minutes at tt.
 
 ![32-step ramp at tt](doc/ramp_tt.png)
 
 The plot is drawn by `python3 -m siacor.plots` from the ramp bench's run folder at tt
-(`signoff sim signoff/siacor.toml ramp --corner tt`, schematic).
+(`signoff sim signoff/siacor.toml ramp --corner tt`), made on the schematic before comp and
+cap_s1 were drawn; the extracted run gives the same codes.
 
 OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
 is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
@@ -161,19 +198,23 @@ switch networks, summed from their netlists.
 
 The project needs ngspice 45, xschem, Icarus Verilog, Yosys and the OpenROAD flow scripts in
 $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python with numpy, scipy, matplotlib, pytest and
-cocotb, and the `signoff` sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off; the present landing ends `SIGNOFF OPEN`, with what is not met listed in
-signoff/pending.
+cocotb, Magic and netgen, and the `signoff` sign-off command. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. Every configuration of this landing ends `SIGNOFF PASS`, but
+that pass is with comp and cap_s1 extracted and the rest of stage 1 on its schematic: the
+specification's requirement that the binding stage-1 rows hold on the extracted core stands open
+in signoff/pending (stage1_layout), which `signoff run` does not judge.
 
 | command | does |
 |---|---|
-| `make ramp` | builds the netlists, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 16 CPU-minutes) |
-| `make test` | builds the same, runs pytest, then `signoff run signoff/siacor.toml` |
+| `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 9 CPU-minutes) |
+| `make test` | builds the same, runs pytest, then `signoff run` on every configuration in signoff/ (comp, cap_s1, then siacor), and fails when any of them fails |
 
 `bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
 prints signoff/pending. One bench at one corner runs with
 `signoff sim signoff/siacor.toml BENCH --corner tt`, where BENCH is one of ota, startup, clkgen,
-comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, logic and flow.
+comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, logic and flow;
+`signoff sim signoff/comp.toml comp_decision` and `signoff sim signoff/cap_s1.toml cap_ratio` run
+the drawn cells' own benches.
 
 ## Ports
 
