@@ -89,8 +89,11 @@ moved the stage-6 and flash inputs by under 3 and 6 mV (0.1 mV referred to the i
 full ramp gave the same 32 codes, frames and decisions; the power figure moved by 0.02 mW. The 80
 stage-1 mismatch runs are now the largest item, at about a third of the sum.
 
-The CI run of this landing on a fresh clone (``.ci/run``, which builds everything, runs pytest
-and all three configurations) is recorded below.
+``.ci/run`` on a fresh clone of this landing, with an empty HOME on the same 8-core machine,
+built everything from source, passed pytest (133 tests) and ended SIGNOFF PASS on comp, cap_s1
+and siacor in 26.4 minutes of wall time and 171 CPU-minutes (user and system time of the whole
+script), against the plan's 30 minutes and 200 CPU-minutes. On a 2-core machine of this kind the
+same CPU time gives about 90 minutes.
 
 Settings
 --------
