@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and the fix taken. Every figure is from the
-schematic. Unless a note says otherwise it comes from the bench of its section (clkgen, ota,
-sw_ron, stage1, comparator or settling, run with ``signoff sim`` at the corner named). Figures
+Failures met while designing, with their cause and the fix taken. Figures are from the
+schematic, except in the stage-1 layout section, whose figures have comp and cap_s1 extracted
+as its opening says. Unless a note says otherwise a figure comes from the bench of its section
+(clkgen, ota, sw_ron, stage1, comparator or settling, run with ``signoff sim`` at the corner
+named). Figures
 marked as scratch come from short decks run while designing, which are not kept in the project.
 
 Clock generator
