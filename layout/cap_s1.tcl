@@ -117,5 +117,23 @@ foreach net $bus_order {
 set y [unit_y 2]
 pin vss m3 0.5 [expr {$y - 1.2}] 1.5 [expr {$y - 0.2}]
 
+# substrate tap ring outside the dummies, strapped to the dummy bridge that carries vss
+set ring_l -2.0
+set ring_r 72.0
+set ring_b -8.6
+set ring_t 78.6
+box [expr {round($ring_l * 200)}]i [expr {round($ring_b * 200)}]i [expr {round($ring_r * 200)}]i [expr {round($ring_t * 200)}]i
+sky130::subconn_guard_draw
+foreach x [list $ring_l $ring_r] {
+    rect m1 [expr {$x - 0.2}] $ring_b [expr {$x + 0.2}] $ring_t
+    rect viali [expr {$x - 0.085}] [expr {$ring_b + 0.35}] [expr {$x + 0.085}] [expr {$ring_t - 0.35}]
+}
+set strap [expr {$y - 2.8}]
+rect m1 [expr {$ring_l - 0.13}] [expr {$strap - 0.16}] [expr {$ring_l + 0.13}] [expr {$strap + 0.16}]
+rect m2 [expr {$ring_l - 0.2}] [expr {$strap - 0.2}] [expr {$ring_l + 0.2}] [expr {$strap + 0.2}]
+rect via1 [expr {$ring_l - 0.13}] [expr {$strap - 0.13}] [expr {$ring_l + 0.13}] [expr {$strap + 0.13}]
+rect via2 [expr {$ring_l - 0.14}] [expr {$strap - 0.14}] [expr {$ring_l + 0.14}] [expr {$strap + 0.14}]
+rect m3 [expr {$ring_l - 0.2}] [expr {$strap - 0.5}] 1.5 [expr {$strap + 0.5}]
+
 gds write build/layout/cap_s1.gds
 quit -noprompt

@@ -1,3 +1,5 @@
+# comp: strong-arm comparator with a signal and a threshold pair, then an SR latch
+
 load comp
 select top cell
 edit
