@@ -1117,60 +1117,3 @@ C {devices/lab_pin.sym} 1820 3150 0 1 {name=l249 sig_type=std_logic lab=zr}
 C {devices/lab_pin.sym} 1780 3180 0 0 {name=l250 sig_type=std_logic lab=zrb}
 C {devices/lab_pin.sym} 1820 3210 0 1 {name=l251 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 3180 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 3400 0 0 {name=cw1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 3370 0 1 {name=l253 sig_type=std_logic lab=sp_bot}
-C {devices/lab_pin.sym} 100 3430 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {estimated wire load} 140 3440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 440 3400 0 0 {name=cw2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 440 3370 0 1 {name=l255 sig_type=std_logic lab=fp_bot}
-C {devices/lab_pin.sym} 440 3430 0 1 {name=l256 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 780 3400 0 0 {name=cw3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 780 3370 0 1 {name=l257 sig_type=std_logic lab=sn_bot}
-C {devices/lab_pin.sym} 780 3430 0 1 {name=l258 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1120 3400 0 0 {name=cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 3370 0 1 {name=l259 sig_type=std_logic lab=fn_bot}
-C {devices/lab_pin.sym} 1120 3430 0 1 {name=l260 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1460 3400 0 0 {name=cw5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 3370 0 1 {name=l261 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1460 3430 0 1 {name=l262 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 3400 0 0 {name=cw6
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 3370 0 1 {name=l263 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1800 3430 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2140 3400 0 0 {name=cw7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2140 3370 0 1 {name=l265 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2140 3430 0 1 {name=l266 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2480 3400 0 0 {name=cw8
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2480 3370 0 1 {name=l267 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2480 3430 0 1 {name=l268 sig_type=std_logic lab=vss}
