@@ -362,7 +362,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 980 0 0 {name=M10
 L=0.5
 W=2
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -375,11 +375,11 @@ C {devices/lab_pin.sym} 1140 950 0 1 {name=l77 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 1140 1010 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 980 0 0 {name=l79 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1140 980 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {half unit; the sense branch repeats with the variant, or the slow load gate leaves the first stage unsettled at the end of amplify} 1160 1020 0 0 0.15 0.15 {}
+T {eight half units, doubled with M11: with four the load gate pl was still settling at the end of amplify on the extracted wiring, and cmc with it. Half units keep the sense to pl ratio of the 2/0.5 bin} 1160 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=M11
 L=1.0
-W=6.4
-nf=1
+W=12.8
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 120 1170 0 1 {name=l81 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=l82 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l83 sig_type=std_logic lab=pl}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l84 sig_type=std_logic lab=vdda}
-T {one finger of M3} 140 1240 0 0 0.15 0.15 {}
+T {two fingers of M3, doubled with M10: pl keeps its voltage and settles twice as fast} 140 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1200 0 0 {name=M5P
 L=0.9
 W=23.2
