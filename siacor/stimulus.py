@@ -6,6 +6,10 @@ import pathlib
 PERIOD = 100e-9
 EDGE = 0.5e-9
 INPUT_EDGE = 1e-9
+
+# A fast input step couples through the off input gates onto the bottom plates, so the settling
+# input changes only once stage 2 has taken the residue, well after CLK rises.
+INPUT_DELAY = 5e-9
 VDDD = "{vddd}"
 
 # settling: (previous input, stepped input) in volts differential, worst steps of the residue
@@ -50,10 +54,10 @@ def clock_points(cycles):
 
 
 def input_points(cycles):
-    """Each side's offset from VCM: the level changes just after CLK rises and holds through the falling edge."""
+    """Each side's offset from VCM: the level changes INPUT_DELAY after CLK rises and holds through the falling edge."""
     points, time, level = [(0.0, 0.0)], 0.0, 0.0
     for volts, low in cycles:
-        points += [(time + EDGE, level / 2), (time + EDGE + INPUT_EDGE, volts / 2)]
+        points += [(time + INPUT_DELAY, level / 2), (time + INPUT_DELAY + INPUT_EDGE, volts / 2)]
         level = volts
         time += PERIOD / 2 + low
     points.append((time, level / 2))
