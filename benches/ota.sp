@@ -221,6 +221,23 @@ op
 foreach k s1 s2 sq
   let sgn_$k = (v(outp_$k) + v(outn_$k)) / 2 - v(vcm)
 end
+
+* the hold must reach the ota's own cmc
+* A name that misses it makes a new, dangling node that the hold alone sets, so the output common
+* mode must swing to the other side of vcm when the hold goes from 0 to 1.9 V.
+foreach k s1 s2 sq
+  alter vhold_$k dc = 1.9
+end
+op
+foreach k s1 s2 sq
+  let held = v(xdut_{$k}.cmc)
+  let swing = (v(outp_$k) + v(outn_$k)) / 2 - v(vcm)
+  echo "held_cmc_v_ota_$k = $&held"
+  if swing * sgn_$k > 0 or abs(swing - sgn_$k) < 0.2
+    echo "error: the hold of ota_$k does not move its output common mode, so xdut_$k.cmc is not its cmfb node"
+    quit 1
+  end
+end
 let step = 0
 while step < 12
   foreach k s1 s2 sq
@@ -248,6 +265,15 @@ foreach k s1 s2 sq
   save vz_p_{$k}#branch vz_n_{$k}#branch
 end
 tran 0.2n 1u
+foreach k s1 s2 sq
+  let start = -1e9
+  let start = v(xdut_{$k}.cmc)[0]
+  if start < -1e8
+    echo "error: no node xdut_$k.cmc to start from"
+    quit 1
+  end
+  echo "ic_xdut_{$k}_cmc_v = $&start"
+end
 foreach k s1 s2 sq
   let vd = outp_$k - outn_$k
   let vc = (outp_$k + outn_$k) / 2

@@ -46,7 +46,32 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 set wr_singlescale
 set wr_vecnames
 save dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.p1e xdut.xadc.p2e
+save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
 tran 1n $&tstop 0 5n
+* every initial condition read back at time zero
+* A name that no longer reaches its node is ignored by ngspice without a word, and the transient
+* fallback of a failed operating point drops them all, so either stops the run here.
+set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
+set start_names = ( xdut_xadc_r1p xdut_xadc_r1n xdut_xadc_r2p xdut_xadc_r2n xdut_xadc_r3p xdut_xadc_r3n xdut_xadc_r4p xdut_xadc_r4n xdut_xadc_r5p xdut_xadc_r5n xdut_xadc_r6p xdut_xadc_r6n xdut_xadc_xs1_xota_cmc xdut_xadc_xs2_xota_cmc xdut_xadc_xs3_xota_cmc xdut_xadc_xs4_xota_cmc xdut_xadc_xs5_xota_cmc xdut_xadc_xs6_xota_cmc )
+compose start_values values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.7 0.7 0.7 0.7 0.7 0.7
+let start_index = 0
+while start_index < length(start_values)
+  let element = start_index + 1
+  set node = $start_nodes[$&element]
+  set name = $start_names[$&element]
+  let start = -1e9
+  let start = v($node)[0]
+  if start < -1e8
+    echo "error: no node $node to start from"
+    quit 1
+  end
+  echo "ic_{$name}_v = $&start"
+  if abs(start - start_values[start_index]) > 1m
+    echo "error: $node starts at $&start V, not at its initial condition"
+    quit 1
+  end
+  let start_index = start_index + 1
+end
 let x6 = v(xdut.xadc.r5p) - v(xdut.xadc.r5n)
 let x7 = v(xdut.xadc.r6p) - v(xdut.xadc.r6n)
 wrdata ramp.txt dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 x6 x7 xdut.xadc.p1e xdut.xadc.p2e

@@ -44,11 +44,44 @@ xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c
 * cmc near its settled level (0.65 V at ff_hot, 0.77 V at ss_cold) for the operating point only.
 .ic v(r1p)=0.9 v(r1n)=0.9 v(xs1.xota.cmc)=0.7 v(r2p)=0.9 v(r2n)=0.9 v(xs2.xota.cmc)=0.7
 
+* stage 1 starts in its amplify phase
+* Its summing nodes and the comparators' sampled inputs then hang on capacitors and open switches,
+* and only gmin sets them. Start them on vcm, because gmin stepping then fails at low gmin and
+* ngspice's transient fallback drops every initial condition above.
+.ic v(xs1.sump)=0.9 v(xs1.sumn)=0.9 v(xs1.cinp)=0.9 v(xs1.cinn)=0.9
+
 .control
 save vinp_s vinn_s r1p r1n vrefp vrefn p1e p2e b1_1 b0_1
++ xs1.xota.cmc r2p r2n xs2.xota.cmc xs1.sump xs1.sumn xs1.cinp xs1.cinn
 
 * the step is capped at 1 ns rather than at the 0.1 ns print step, and a 2 ns cap is no faster
 tran 0.1n 812n 0 1n
+
+* every initial condition read back at time zero
+* A name that no longer reaches its node is ignored by ngspice without a word, and the transient
+* fallback of a failed operating point drops them all, so either stops the run here.
+set start_nodes = ( r1p r1n xs1.xota.cmc r2p r2n xs2.xota.cmc xs1.sump xs1.sumn xs1.cinp xs1.cinn )
+set start_names = ( r1p r1n xs1_xota_cmc r2p r2n xs2_xota_cmc xs1_sump xs1_sumn xs1_cinp xs1_cinn )
+compose start_values values 0.9 0.9 0.7 0.9 0.9 0.7 0.9 0.9 0.9 0.9
+let start_index = 0
+while start_index < length(start_values)
+  let element = start_index + 1
+  set node = $start_nodes[$&element]
+  set name = $start_names[$&element]
+  let start = -1e9
+  let start = v($node)[0]
+  if start < -1e8
+    echo "error: no node $node to start from"
+    quit 1
+  end
+  echo "ic_{$name}_v = $&start"
+  if abs(start - start_values[start_index]) > 1m
+    echo "error: $node starts at $&start V, not at its initial condition"
+    quit 1
+  end
+  let start_index = start_index + 1
+end
+
 let vh = vdd_half
 let vind = v(vinp_s) - v(vinn_s)
 let res = v(r1p) - v(r1n)

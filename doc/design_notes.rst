@@ -261,8 +261,9 @@ Stage-1 layout
 --------------
 
 The notes below come from the drawn cells, checked with ``signoff extract`` and ``signoff run`` on
-their own configurations (signoff/comp.toml, signoff/cap_s1.toml), and from benches of
-signoff/siacor.toml that simulate the extraction.
+their own configurations (signoff/comp.toml, signoff/cap_s1.toml, signoff/ota_s1.toml,
+signoff/sw_s1.toml), and from benches of signoff/siacor.toml that simulate the extraction. Each
+note names the cells that were extracted in its runs.
 
 Comparator offset from unequal wiring
    The first extracted comparator never decided at 5 mV of overdrive, while the schematic did.
@@ -338,3 +339,88 @@ Placement map that could not be mirrored
    (A = Cs+, B = Cf+, C = Cs-, D = Cf-): every capacitor is point-symmetric about the centre, each
    row and column holds one unit of each, and the lower half mirrors the upper half with the
    sides exchanged.
+
+Substrate under the array left floating
+   cap_s1 had no substrate tap, so its extraction held a node ``untied_substrate`` with 11 and
+   13 fF from SUMP and SUMN and 16 to 18 fF from each bottom plate. The sign-off ties such a node
+   to ground, so no figure moved, but on silicon the array would have reached VSS only through
+   distant taps. A p+ tap ring now surrounds the dummy ring and is strapped on metal3 to the
+   dummies' VSS bridge. The extraction holds no untied node, and Cs/Cf - 1 is unchanged
+   (-0.013 and -0.007 % at tt).
+
+Estimated wire loads of the switch network
+   The schematic of sw_s1 carried 5 fF to VSS on each of sp_bot, fp_bot, sn_bot, fn_bot, sump,
+   sumn, outp and outn (cw1 to cw8). They were removed when the cell was drawn. The extraction
+   gives 53 to 61 fF on the four bottom-plate nets, 22.8 and 23.6 fF on sump and sumn, 18.4 and
+   18.1 fF on outp and outn, 60 fF on each replica capacitor node and 82 fF on each input.
+
+Output wire beside the summing node
+   The first drawn sw_s1 ran the outn port wire beside the sump riser, 3.25 fF between the two.
+   Since outn is the plate that Cf+ flips to, the coupling acts in parallel with Cf+, and the
+   stage1 bench gave a gain error of +0.30 % at tt (sw_s1, comp and cap_s1 extracted) against
+   the 0.25 % limit, while sw_s1's own row, a time constant, still passed. The port wire was
+   moved away from the riser, which leaves 0.19 fF from sump to outn and a D = 0 gain error of
+   +0.005 % at tt. Only the stage-1 gain row sees such a coupling until the core's summing-node
+   figures are read from its extraction.
+
+Sampling time constant of the drawn switch strip
+   The sw_tau bench gives 0.454 ns at tt, 0.625 ns at ss_cold and 0.401 ns at ff_hot on the
+   extraction, against 0.442, 0.617 and 0.387 ns on the schematic without wire loads. The
+   stage-1 comparators' lag behind the MDAC rose from 0.142 to 0.299 ns at ss_cold in the
+   aperture bench (sw_s1, comp and cap_s1 extracted, no mismatch), since the MDAC's own lag grew
+   from 0.712 to 0.821 ns with the drawn strip.
+
+
+Phase margin lost to the drawn OTA's wiring
+   Before the OTA bench was run on the extraction of ota_s1, its loss was estimated from the
+   extracted node capacitances: about 90 fF on firstp and firstn (+14 % on the first stage's
+   output), 69 fF on zp and zn (57 fF of it across the Miller capacitor, +4.7 % on Cc) and about
+   110 fF on each output (+11 % on the load). These move the second pole down by about 12 %,
+   the zero by 5 % and the crossover by 5 %, which predicts a loss of 2 to 4 degrees. The OTA
+   bench lost 2.1 degrees at ff_hot (62.9 to 60.8) and 2.5 at tt. The row still holds, with
+   0.85 degrees of margin at ff_hot. The cell's wiring adds 1.63 pF in all, since every row of
+   devices is joined through channels that span the cell's width, set by the row of eight 12 um
+   Miller capacitor units.
+
+First-stage common mode not settled at the end of amplify
+   On the extraction of ota_s1 the OTA bench voided its figures at ff_hot and ss_cold, because the
+   operating point's output common mode was 12.9 and 20.0 mV from the clocked one at the +0.8 and
+   -0.8 V points (ss_cold +12.8 mV), against the bench's 10 mV check. Leakage through the hold
+   resistor was ruled out (cmc sits on its clocked value within 1 uV at those points), and so was
+   numerical error (a tenfold tighter tolerance moved the figure by 0.06 mV). With the clocks
+   frozen at the end of amplify, the circuit kept settling for about 60 ns: cmc was still 0.40 mV
+   from its final value, pl 1.5 mV and vcn 6.4 mV, and the held operating point moves the output
+   common mode by 24 mV per mV of cmc. The schematic carries the same residue with the opposite
+   sign, where it partly cancelled the static remainder. A 0.5 pF capacitor from vcn to tail in a
+   netlist copy halved the error (-10.8 mV). Doubling M10 and M11, the first stage's
+   common-mode mirror, took it to -5.3, 0.1 and 1.7 mV at ff_hot. Drawn first with M10 as one
+   4/0.5 device, that mirror fell into another model bin than the 2/0.5 sense units and the loop
+   row fell to 59.35 degrees; M10 is now eight 2/0.5 devices and M11 two fingers of 6.4/1. The
+   worst shift is 1.9 mV at tt, 2.8 mV at ss_cold and -5.3 mV at ff_hot, the phase margin at
+   ff_hot 60.85 degrees and the supply current there 1.056 mA against 1.033 mA. The sense node
+   couples 8.9 fF to outn but 1.2 fF to outp, which accounts for the 3.5 mV between the two
+   output points.
+
+Input step inside stage 2's sampling edge
+   With sw_s1 extracted the settling bench failed at ss_hot: the residue left its band at the
+   end of every stretched phase. The settling stimulus changed the input 0.5 ns after CLK rose,
+   which is 2.6 ns before p2 falls and so inside stage 2's sampling edge. The extraction of the
+   drawn strip couples each input 20 to 21 fF to its Cs and Cf bottom plates, mostly between the
+   interdigitated columns of the wide input gates, and the 1 V step kicked the held residue by up
+   to 3.6 mV with no time to recover. A real input is limited to half the sample rate and moves at
+   most 25 mV/ns, against 1 V/ns for this step, so the stimulus now changes the input 5 ns after
+   CLK rises, once stage 2 has taken the residue, as the stage1 bench does.
+
+Summing nodes left to gmin at the operating point
+   At time zero CLK is low, so stage 1 is in its amplify phase, and its summing nodes and the
+   comparators' sampled inputs (xs1.sump, xs1.sumn, xs1.cinp, xs1.cinn) hang on capacitors,
+   gates and open switches. Only gmin sets them: between a gmin of 1e-12 and 1e-15 cinp moved
+   from 1.14 to 0.21 V. The stage1 bench's operating point needed true gmin stepping after
+   dynamic gmin stepping failed, and with a gmin of 1e-15 that failed too, after which ngspice's
+   transient fallback dropped every initial condition (r1p started at 0.64 V against 0.9 V) and
+   flipped the comparators' latches. The stage1, settling and aperture benches now start those
+   four nodes on vcm, which converges by gmin stepping down to 1e-16, and each bench that sets a
+   node by .ic, the model's decks included, reads it back at time zero and stops when it is
+   missing or more than 1 mV off. The stage1 gain errors moved by at most 0.0011 % at tt, and the
+   ota and model figures not at all. The note that the sign-off printed in a fresh-clone run was
+   not reproduced here, so its tie to these nodes is inferred from the gmin runs.

@@ -73,7 +73,9 @@ yet says so, and its row stands in signoff/pending.
      - the ota bench clocks to steady state, then holds the CMFB node through 100 Mohm; a variant
        whose operating-point output common mode is more than 10 mV from the clocked one prints 0
        for its rows
-     - ota bench at every corner; it caught ota_s1 102 mV off at tt (see design notes)
+     - ota bench at every corner; it caught ota_s1 102 mV off at tt, and on the first
+       extraction of ota_s1 a first-stage common-mode loop that had not settled at the end of
+       amplify (see design notes)
    * - R11
      - slow input switches at ss_cold make the MDAC lag the comparators
      - high
@@ -160,11 +162,49 @@ yet says so, and its row stands in signoff/pending.
      - medium
      - sw_s1 as a strip under the array, short summing-node stubs, coupling rules read from the
        extracted stage
-     - not built yet: the rules need the assembled core. The drawn array alone gives SUMP and
+     - partly built: sw_s1 is drawn as the strip, with sump and sumn rising straight from the
+       reset switches (0.19 fF from sump to outn, 0.25 fF from sump to sumn in the strip).
+       The rules on the assembled core are not built yet. The drawn array alone gives SUMP and
        SUMN 19.9 and 19.6 fF to ground, and 1.45 and 1.67 fF to the other side's bottom plates
        through neighbouring units
    * - R25
      - sw_s1's DC on-resistance row cannot see a layout fault under capacitance-only extraction
      - low
      - sw_s1's row is the sampling time constant into cap_s1's load from a step at ss_cold
-     - not built yet: sw_s1 is not drawn
+     - sw_s1_sampling_tau in signoff/sw_s1.toml on the extraction (0.625 ns at ss_cold, limit
+       1 ns)
+   * - R26
+     - a flat 0.2 fF coupling rule fails the correct array and misses a feeder's coupling
+       hidden in a pair of nets that the array already couples
+     - medium
+     - one signed wiring gain error from the charge balance of both summing nodes over every
+       parasitic capacitance, with the feedback factor, the SUMP and SUMN ground balance and the
+       input couplings beside it
+     - not built yet: the summing-node script reads the flat extraction of the assembled core
+   * - R27
+     - cap_s1 has no substrate tap, so its plates couple to an untied substrate node
+     - low
+     - every drawn leaf ties the substrate under it to VSS with taps; cap_s1 has a tap ring
+       outside its dummy ring, strapped to the dummies' VSS bridge
+     - the extractions of comp, cap_s1, ota_s1 and sw_s1 (``signoff extract`` in this landing)
+       hold no untied substrate node; the summing-node script of the core is not built yet
+   * - R28
+     - the comparator bench stands in for ota_s1 with resistors and never sees the core's wiring
+     - medium
+     - the comparator bench instantiates stage1 once the core is drawn; a figure past 45 mV is
+       answered by sizing, never by a redraw
+     - not built yet: the core is not drawn
+   * - R29
+     - an .ic on a node that the extraction renamed is ignored without a word
+     - medium
+     - every bench reads back at time zero each node that it sets by .ic and fails on a missing
+       one; ota_s1 labels cmc in its top cell
+     - the stage1, settling, ota, ramp and power benches and the model's decks on the
+       extraction of ota_s1
+   * - R30
+     - per-coupling limits add up to twice the wiring budget, and the total passes the core's
+       row while the specification's limit fails
+     - medium
+     - the wiring figure is summed (R26) and the core's own row holds its residue gain within
+       0.20 % of 2 without mismatch
+     - not built yet: signoff/stage1.toml comes with the drawn core

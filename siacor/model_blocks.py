@@ -56,6 +56,46 @@ def deck_head(title, header, netlist, root=None):
     return "\n".join(lines) + "\n\n"
 
 
+def start_check(starts):
+    """Control lines that read each initial condition back at time zero and stop the run if one is off.
+
+    ngspice ignores an .ic on a name that reaches no node without a word, and its transient fallback of a
+    failed operating point drops every .ic, so the run must not go on in either case.
+    """
+    # compose makes a single value a scalar, which ngspice then refuses to index
+    if len(starts) < 2:
+        raise ValueError("the start check needs two or more nodes")
+    nodes = [node for node, _ in starts]
+    names = [node.replace(".", "_") for node in nodes]
+    values = [f"{volts:g}" for _, volts in starts]
+    return f"""set start_nodes = ( {' '.join(nodes)} )
+set start_names = ( {' '.join(names)} )
+compose start_values values {' '.join(values)}
+let start_index = 0
+while start_index < length(start_values)
+  let element = start_index + 1
+  set node = $start_nodes[$&element]
+  set name = $start_names[$&element]
+  let start = -1e9
+  let start = v($node)[0]
+  if start < -1e8
+    echo "error: no node $node to start from"
+    quit 1
+  end
+  echo "ic_{{$name}}_v = $&start"
+  if abs(start - start_values[start_index]) > 1m
+    echo "error: $node starts at $&start V, not at its initial condition"
+    quit 1
+  end
+  let start_index = start_index + 1
+end
+"""
+
+
+def ic_line(starts):
+    return ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in starts)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.5e} {volts:.6f}" for time, volts in points) + ")"
 
@@ -194,18 +234,21 @@ xdut_{k} sumn_{k} sump_{k} outp_{k} outn_{k} vcm ib_{k} ps psb pa pab vdda 0 ota
 rhold_{k} xdut_{k}.cmc hold_{k} 1g noisy=0
 vhold_{k} hold_{k} 0 dc 0.7
 """)
-    ics = " ".join(f"v(outp_{k})=0.9 v(outn_{k})=0.9 v(xdut_{k}.cmc)=0.7" for k in variants)
+    starts = [(f"{node}_{k}", 0.9) for k in variants for node in ("outp", "outn")]
+    starts += [(f"xdut_{k}.cmc", 0.7) for k in variants]
     body.append(f"""* start near the clocked state, because the cmfb has no dc path
-.ic {ics}
+{ic_line(starts)}
 """)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "setplot const"]
     for k in variants:
         control.append(f"let cmcset_{k} = 0")
         control.append(f"let sumset_{k} = 0")
         control.append(f"let ocmset_{k} = 0")
+        control.append(f"let swing_{k}_0 = 0")
+        control.append(f"let swing_{k}_19 = 0")
     control.append("let step = 0")
     saves = " ".join(f"outp_{k} outn_{k} xdut_{k}.cmc sump_{k} sumn_{k}" for k in variants)
-    control += [f"save sweep {saves}", "tran 0.2n 600n"]
+    control += [f"save sweep vcm {saves}", "tran 0.2n 600n", start_check(starts)]
     for k in variants:
         control.append(f"""let vd = outp_{k} - outn_{k}
 let vc = (outp_{k} + outn_{k}) / 2
@@ -250,6 +293,21 @@ alter vhold_{k} dc = $&hold
 let hold = sumset_{k}
 alter vsum_{k} dc = $&hold
 alter rhold_{k} = 100meg""")
+    control.append("""* the hold must reach the ota's own cmc
+* A name that misses it makes a new, dangling node that the hold alone sets, so the output common
+* mode must cross vcm when the hold goes from 0 to 1.9 V.""")
+    for level in ("0", "1.9"):
+        control += [f"alter vhold_{k} dc = {level}" for k in variants]
+        control.append("op")
+        for k in variants:
+            control.append(f"let swing_{k}_{level.replace('.', '')} = (v(outp_{k}) + v(outn_{k})) / 2 - v(vcm)")
+    for k in variants:
+        control.append(f"""if swing_{k}_0 < 0.2 or swing_{k}_19 > -0.2
+  echo "error: the hold of ota_{k} does not move its output common mode, so xdut_{k}.cmc is not its cmfb node"
+  quit 1
+end
+let hold = cmcset_{k}
+alter vhold_{k} dc = $&hold""")
     control.append("""* leakage through the hold resistor moves cmc, so the source is trimmed until cmc sits on its clocked value
 while step < 3
   op""")
@@ -466,6 +524,10 @@ def agreement_points(crossing):
     return points
 
 
+AGREEMENT_STARTS = [("r1p", 0.9), ("r1n", 0.9), ("xs1.xota.cmc", 0.7), ("r2p", 0.9), ("r2n", 0.9), ("xs2.xota.cmc", 0.7),
+                    ("xs1.sump", 0.9), ("xs1.sumn", 0.9), ("xs1.cinp", 0.9), ("xs1.cinn", 0.9)]
+
+
 def agreement_deck(header, netlist, root, crossing):
     points = agreement_points(crossing)
     stop = (WARMUP + len(HELD_INPUTS) + 1) * PERIOD + 12e-9
@@ -482,15 +544,18 @@ xs1 vinp vinn r1p r1n vcm vrefp vrefn t5 t3 ib1 b1_1 b0_1 p1 p1b p1e p1eb p2 p2b
 xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c2 vdda 0 stage2
 
 * the cmfb has no dc path, so the operating point alone can leave the outputs near ground
-.ic v(r1p)=0.9 v(r1n)=0.9 v(xs1.xota.cmc)=0.7 v(r2p)=0.9 v(r2n)=0.9 v(xs2.xota.cmc)=0.7
+{ic_line(AGREEMENT_STARTS[:6])}
+
+* stage 1 starts in its amplify phase, its summing nodes and comparator inputs on capacitors alone
+{ic_line(AGREEMENT_STARTS[6:])}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vinp_s vinn_s r1p r1n p1e p2e b1_1 b0_1
+save vinp_s vinn_s p1e p2e b1_1 b0_1 {" ".join(node for node, _ in AGREEMENT_STARTS)}
 tran 0.1n {stop:.4e}
-let vin = v(vinp_s) - v(vinn_s)
+{start_check(AGREEMENT_STARTS)}let vin = v(vinp_s) - v(vinn_s)
 let res = v(r1p) - v(r1n)
 wrdata stage1_run.txt vin res p1e p2e b1_1 b0_1
 .endc

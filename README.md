@@ -78,28 +78,42 @@ Not met, and listed in signoff/pending:
 
 ### Drawn cells
 
-Each drawn cell has a configuration of kind analog (signoff/comp.toml, signoff/cap_s1.toml) that
-runs DRC, LVS and extraction on it and holds one row on the block alone, at tt, ss_cold and
-ff_hot. `make layout` draws both from their Magic scripts in layout/.
+Each drawn cell has a configuration of kind analog (signoff/comp.toml, signoff/cap_s1.toml,
+signoff/ota_s1.toml, signoff/sw_s1.toml) that runs DRC, LVS and extraction on it and holds one row
+on the block alone, at tt, ss_cold and ff_hot. `make layout` draws every cell from its Magic
+script in layout/. Every cell ties the substrate under it to VSS with taps, and no extraction
+holds an untied substrate node.
 
 | cell | area | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | comp | 280.7 um2 | decision time at 5 mV overdrive on sw_s1's encoder load | < 2 ns | 1.16 ns | 1.66 ns | 0.89 ns |
-| cap_s1 | 5890 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
+| cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
+| ota_s1 | 18697 um2 | loop phase margin at beta 0.45 on its stage-2 load | >= 60 deg | 70.7 deg | 81.9 deg | 60.4 deg |
+| sw_s1 | 6926 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
 
 The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
 dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
 latch and output inverters sit in stacked rows mirrored about the same axis inside substrate
 and n-well tap rings. The array is the plan's 6 x 6: sixteen 0.125 pF units in a 4 x 4
 common-centroid core (rows A B D C, B A C D, D C A B, C D B A with A = Cs+, B = Cf+, C = Cs-,
-D = Cf-) inside twenty dummy units tied to VSS. Its extraction gives SUMP and SUMN 19.9 and
-19.6 fF to ground. Planted fault 3 wires one Cf+ unit's bottom plate to the Cs+ bus, and the
-array's lvs item fails on it.
+D = Cf-) inside twenty dummy units tied to VSS and a substrate tap ring. Its extraction gives
+SUMP and SUMN 19.9 and 19.6 fF to ground. Planted fault 3 wires one Cf+ unit's bottom plate to
+the Cs+ bus, and the array's lvs item fails on it.
+
+The OTA's rows are mirrored about its vertical axis: the input pair is a common-centroid quad
+(ABBA, BAAB) with dummies in a tap ring, cascodes and loads are interdigitated, and the Miller
+capacitors, nulling resistors, CMFB capacitors and switches are mirrored, with the inputs at the
+left edge that faces the array and the outputs at the right edge. The switch network is a strip
+whose two sides are mirror images: the replica capacitors and replica path at its left end, where
+the comparators sit, then the input gates, the DAC switches and encoder, and the Cf flip and
+top-plate reset switches at its right end under the OTA.
 
 ![comp, drawn](doc/layout_comp.png) ![cap_s1, drawn](doc/layout_cap_s1.png)
+![ota_s1, drawn](doc/layout_ota_s1.png) ![sw_s1, drawn](doc/layout_sw_s1.png)
 
 The pictures are rendered by `make layout_png` (`siacor/layout_png.py`) from the GDS that
-`make layout` builds.
+`make layout` builds. The rows above come from `signoff run` on each cell's configuration in
+this landing, on the extraction.
 
 ### Stage 1 at tt
 
