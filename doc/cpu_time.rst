@@ -95,6 +95,90 @@ and siacor in 26.4 minutes of wall time and 171 CPU-minutes (user and system tim
 script), against the plan's 30 minutes and 200 CPU-minutes. On a 2-core machine of this kind the
 same CPU time gives about 90 minutes.
 
+With ota_s1 and sw_s1 extracted
+-------------------------------
+
+``.ci/run`` on a fresh clone with ota_s1 and sw_s1 drawn, and every stage-1 leaf extracted, took
+54.3 minutes of wall time and 314 CPU-minutes of user time on the same 8-core machine, against
+the plan's 30 minutes and 200 CPU-minutes. Both are missed. On a 2-core machine the same CPU time
+gives about 157 minutes, past CI's 120. The run ended in an error on two rows (see the README),
+so it is a timing record, not a pass. The table gives the CPU-minutes of each bench in that
+run's ``signoff run signoff/siacor.toml``, summed over its run folders as above, and the minutes
+of one run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU-minutes
+     - minutes a run at tt
+     - at tt before (comp and cap_s1 extracted)
+   * - stage1
+     - 80
+     - 116.7
+     - about 1.5 (a sample)
+     - 0.5 to 0.65
+   * - ramp
+     - 4
+     - 58.0
+     - 11.5
+     - 8.9
+   * - comparator
+     - 80
+     - 30.9
+     - about 0.4 (a sample)
+     - 0.25 to 0.29
+   * - aperture
+     - 4
+     - 24.9
+     - 6.0
+     - 3.0
+   * - settling
+     - 4
+     - 23.4
+     - 5.8
+     - 3.3
+   * - model
+     - 4
+     - 16.7
+     - 4.1
+     - 1.9
+   * - startup
+     - 4
+     - 8.8
+     - 2.2
+     - 1.0
+   * - thresholds
+     - 1
+     - 4.9
+     - 4.9
+     - 4.5
+   * - power
+     - 1
+     - 4.0
+     - 4.0
+     - 3.8
+   * - ota
+     - 4
+     - 3.3
+     - 0.8
+     - 0.3
+   * - flow, logic
+     - 2
+     - 1.7
+     - 1.7
+     - 1.5
+
+The benches sum to 293 CPU-minutes, and the three planted faults took another 400 seconds of
+wall time. The extracted ota_s1 holds 362 transistor fingers where its schematic holds 62
+instances, and its wiring adds 1.63 pF, so every run that holds stage 1 slowed by 1.3 to 2.7
+times. The 80 stage-1 mismatch runs are now 40 % of the total and the ramp runs 20 %. The ramp's
+longest run, 11.5 minutes at tt, is still within the plan's 15. The cuts that this calls for
+(merging the OTA's parallel fingers in the extraction that the benches simulate is not open to
+the project, so a leaner ota_s1 layout, or fewer time points in the stage1 bench's warm-up
+conversions) are not made in this landing.
+
 Settings
 --------
 
