@@ -424,3 +424,10 @@ Summing nodes left to gmin at the operating point
    missing or more than 1 mV off. The stage1 gain errors moved by at most 0.0011 % at tt, and the
    ota and model figures not at all. The note that the sign-off printed in a fresh-clone run was
    not reproduced here, so its tie to these nodes is inferred from the gmin runs.
+   In the fresh-clone run of this landing one mismatch sample (14 at ss_cold) still failed its
+   operating point by every method: dynamic and true gmin stepping and source stepping, with
+   more iterations and steps too, and with node sets on both OTAs' bias and first-stage nodes.
+   Its start check then stopped the run. The stage1 bench now reports such a start and goes on,
+   and that sample gives a worst gain error of 0.072 % after its two warm-up conversions. The
+   power bench starts by uic, which solves no operating point, so it only checks that each node
+   exists. Why that sample's operating point fails is not known yet.

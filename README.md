@@ -67,8 +67,8 @@ the flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corn
 In that run stage1_gain_error was judged on 79 of its 80 runs: at ss_cold, mismatch sample 14
 failed its operating point, ngspice fell back to a transient one that dropped the initial
 conditions, and the bench then stopped on its own start check. The bench now reports such a
-start and goes on; the row's worst figure above is of the 79 runs, and the rerun of ss_cold is
-given in doc/design_notes.rst. supply_power stopped on the same check in that run, which its
+start and goes on. A `signoff sim` of ss_cold after that change met the row on all 20 samples
+(worst +0.154 %, sample 5, as in the whole run; sample 14 gave 0.072 %). supply_power stopped on the same check in that run, which its
 bench, started by uic, no longer holds to the initial conditions; its figure comes from a
 `signoff sim` at tt after that change.
 
