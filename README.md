@@ -40,7 +40,7 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.6 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
 | comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 32.0 mV | ss_hot | comp, cap_s1, ota_s1, sw_s1 extracted | comparator |
 | comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -27.8 mV | ss_cold | comp, cap_s1, ota_s1, sw_s1 extracted | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.85 mW | tt | comp, cap_s1, ota_s1, sw_s1 extracted | power |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.92 mW | tt | comp, cap_s1, ota_s1, sw_s1 extracted | power |
 | sndr near fs/2 | >= 46 dB | 48.85 dB | ss_cold | model | model |
 | model_agreement (stage-1 residue at five inputs) | <= 3 mV | 1.14 mV | ss_cold | model against comp, cap_s1, ota_s1, sw_s1 extracted | model |
 | sndr_stretch | >= 48 dB | 48.85 dB | ss_cold | model | model |
@@ -69,8 +69,8 @@ failed its operating point, ngspice fell back to a transient one that dropped th
 conditions, and the bench then stopped on its own start check. The bench now reports such a
 start and goes on. A `signoff sim` of ss_cold after that change met the row on all 20 samples
 (worst +0.154 %, sample 5, as in the whole run; sample 14 gave 0.072 %). supply_power stopped on the same check in that run, which its
-bench, started by uic, no longer holds to the initial conditions; its figure comes from a
-`signoff sim` at tt after that change.
+bench, started by uic, no longer holds to the initial conditions; its figure (4.92 mW) comes
+from a `signoff sim` at tt after that change.
 
 The comparator rows moved with the new leaves' mismatch draws: each drawn leaf hands the draws
 to its devices in its own order, so the 20-sample figures move with every layout (the low
