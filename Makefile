@@ -6,8 +6,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout_png logic stimuli ramp test clean
-all: netlists layout logic gates stimuli
+.PHONY: all netlists layout pex layout_png logic stimuli ramp test clean
+all: netlists layout pex logic gates stimuli
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,19 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "error: $< wrote no $@"; exit 1; }
+
+# simulation netlists of the drawn cells: Magic's flat extraction with every coupling capacitance,
+# its parallel fingers merged by siacor.pex (signoff/*.toml name them as each cell's `extracted`)
+PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
+
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice pex/extract.tcl siacor/pex.py
+	@mkdir -p build/pex
+	rm -f $@ build/pex/$*.magic.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) pex/extract.tcl </dev/null > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	@test -s build/pex/$*.magic.spice || { cat build/pex/$*.log; echo "error: pex/extract.tcl wrote no build/pex/$*.magic.spice"; exit 1; }
+	$(PYTHON) -m siacor.pex build/pex/$*.magic.spice build/xschem/$*.spice $@
 
 # pictures of the drawn cells for the README, from their built GDS
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -431,3 +431,19 @@ Summing nodes left to gmin at the operating point
    and that sample gives a worst gain error of 0.072 % after its two warm-up conversions. The
    power bench starts by uic, which solves no operating point, so it only checks that each node
    exists. Why that sample's operating point fails is not known yet.
+
+Sign-off time of the drawn OTA and switch strip
+   With ota_s1 and sw_s1 drawn, the fresh-clone CI run took 314 CPU-minutes against the plan's
+   200. The sign-off's own extraction writes every transistor finger as an instance (ota_s1 338
+   where its schematic holds 62, sw_s1 146), and each costs a model evaluation at every time
+   point of every run that holds stage 1. Magic's ``ext2spice merge conservative`` was tried
+   and rejected: it writes the whole net's drain and source area on the merged device, which
+   m then multiplies, so every junction would be counted m times over. The project now
+   extracts these two cells itself (pex/extract.tcl: the flattened layout, every coupling
+   capacitance, no threshold) and siacor.pex merges fingers with the same gate, body, model, width,
+   length and pair of source and drain nets into one instance of m fingers, each net keeping its
+   junction area and perimeter, and drops devices with all four terminals on one net. The
+   sign-off takes this netlist as each cell's ``extracted`` netlist after matching it by lvs.
+   ota_s1_loop_phase_margin gave 70.71, 81.94 and 60.37 degrees at tt, ss_cold and ff_hot on
+   both extractions, and sw_s1_sampling_tau 0.454, 0.625 and 0.401 ns. One stage1 run at tt (20
+   mismatch samples) took 16.5 CPU-minutes, against about 39 per corner before.

@@ -149,8 +149,15 @@ yet says so, and its row stands in signoff/pending.
        every whole-converter run become extracted
      - high
      - the time of each run is cut by its step control (maximum step, print step, charge
-       tolerance), each change shown to move its figure at tt by under a tenth of its margin
-     - doc/cpu_time.rst; CI's wall time
+       tolerance), each change shown to move its figure at tt by under a tenth of its margin;
+       the drawn ota_s1 and sw_s1 are simulated from the project's own extraction (make pex:
+       Magic's flat extraction with every coupling capacitance, its parallel fingers merged by
+       siacor.pex, 338 to 43 devices in ota_s1 and 146 to 62 in sw_s1), which the sign-off
+       matches against the schematic by lvs and checks for its capacitance
+     - doc/cpu_time.rst; CI's wall time; tests/test_pex.py (fingers facing both ways, series
+       and other lengths kept apart, a shorted dummy dropped, port order, missing and garbled
+       input); ota_s1_loop_phase_margin and sw_s1_sampling_tau gave the same figures on both
+       extractions
    * - R23
      - a Cs/Cf of 0.995 passes a 0.5 % ratio row but spends the whole gain-error limit
      - medium
