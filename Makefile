@@ -39,12 +39,23 @@ PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
 
 pex: $(PEX)
 
-build/pex/%.spice: build/layout/%.gds build/xschem/%.spice pex/extract.tcl siacor/pex.py
+define extract_cell
 	@mkdir -p build/pex
-	rm -f $@ build/pex/$*.magic.spice
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) pex/extract.tcl </dev/null > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
-	@test -s build/pex/$*.magic.spice || { cat build/pex/$*.log; echo "error: pex/extract.tcl wrote no build/pex/$*.magic.spice"; exit 1; }
-	$(PYTHON) -m siacor.pex build/pex/$*.magic.spice build/xschem/$*.spice $@
+	rm -f $@ build/pex/$(notdir $(basename $@)).magic.spice
+	CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) pex/extract.tcl </dev/null > build/pex/$(notdir $(basename $@)).log 2>&1 || { cat build/pex/$(notdir $(basename $@)).log; exit 1; }
+	@test -s build/pex/$(notdir $(basename $@)).magic.spice || { cat build/pex/$(notdir $(basename $@)).log; echo "error: pex/extract.tcl wrote no build/pex/$(notdir $(basename $@)).magic.spice"; exit 1; }
+	$(PYTHON) -m siacor.pex build/pex/$(notdir $(basename $@)).magic.spice $(word 2,$^) $@
+endef
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice pex/extract.tcl siacor/pex.py
+	$(extract_cell)
+
+# the core's schematic is hand-written SPICE over its leaves
+build/pex/stage1.spice: build/layout/stage1.gds spice/stage1.spice pex/extract.tcl siacor/pex.py
+	$(extract_cell)
+
+# the core reads its leaves' GDS
+build/layout/stage1.gds: build/layout/comp.gds build/layout/cap_s1.gds build/layout/ota_s1.gds build/layout/sw_s1.gds
 
 # pictures of the drawn cells for the README, from their built GDS
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

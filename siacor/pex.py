@@ -158,6 +158,29 @@ def totals(body):
     return width, junction
 
 
+def nodes_of(fields):
+    """The indices of a line's node fields: between the name and the value or model."""
+    plain = [i for i, field in enumerate(fields) if "=" not in field]
+    return plain[1:-1]
+
+
+def flat_names(body, path):
+    """The body with Magic's hierarchical net names (xota.cmc, xota/cmc) written as the flattened
+    schematic names them (xota_cmc), so that a deck reaches the same node in either view."""
+    lines = [line.split() for line in body]
+    nets = {fields[i] for fields in lines for i in nodes_of(fields)}
+    renamed = {net: re.sub(r"[./]", "_", net) for net in nets if re.search(r"[./]", net)}
+    clashes = sorted(net for net in renamed if renamed[net] in nets)
+    if clashes:
+        raise NetlistError(f"{path}: renaming {clashes[0]} would join it to {renamed[clashes[0]]}")
+    out = []
+    for fields in lines:
+        for i in nodes_of(fields):
+            fields[i] = renamed.get(fields[i], fields[i])
+        out.append(" ".join(fields))
+    return out
+
+
 def close(a, b):
     return abs(a - b) <= 1e-7 * max(1.0, abs(a), abs(b))
 
@@ -172,6 +195,7 @@ def build(magic_path, schematic_path):
     if set(ports) != set(schematic_ports):
         raise NetlistError(f"{magic_path} has ports {' '.join(sorted(ports))}, the schematic of "
                            f"{cell} has {' '.join(sorted(schematic_ports))}")
+    body = flat_names(body, magic_path)
     merged = merge(body)
     # the merge keeps every device's width and every net's junction area and perimeter
     before, after = totals(body), totals(merged)

@@ -119,3 +119,18 @@ def test_a_netlist_without_subckt_fails(tmp_path):
     (tmp_path / "s.spice").write_text(SCHEMATIC)
     with pytest.raises(pex.NetlistError, match="no .subckt"):
         pex.build(tmp_path / "m.spice", tmp_path / "s.spice")
+
+
+def test_hierarchical_names_take_the_flattened_schematics_form(tmp_path):
+    body = ("X0 a xota.cmc b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.5\n"
+            "C0 xota.cmc xsw/n1 0.25f\n")
+    text, _, _ = build(tmp_path, body)
+    assert "X0 a xota_cmc b vss" in text
+    assert "C0 xota_cmc xsw_n1 0.25f" in text
+
+
+def test_a_rename_that_joins_two_nets_fails(tmp_path):
+    body = ("C0 xota.cmc a 1f\n"
+            "C1 xota_cmc b 1f\n")
+    with pytest.raises(pex.NetlistError, match="would join"):
+        build(tmp_path, body)
