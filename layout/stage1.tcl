@@ -305,7 +305,7 @@ foreach {net xq xg} [list h [expr {$high_x + 2.475}] 17.3 l [expr {$low_x - 2.47
 
 # the latches' other outputs keep the schematic's names
 foreach {net x} [list hb [expr {$high_x - 2.475}] lb [expr {$low_x + 2.475}]] {
-    rect metal2 [expr {$x - 0.1}] [expr {$q_y - 0.3}] [expr {$x + 0.1}] [expr {$q_y + 0.3}]
+    rect metal2 [expr {$x - 0.1}] [expr {$q_y - 0.14}] [expr {$x + 0.1}] [expr {$q_y + 0.14}]
     name $net metal2 $x $q_y
 }
 

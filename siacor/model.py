@@ -11,6 +11,7 @@ import numpy as np
 from scipy.interpolate import interp1d
 
 from siacor import model_blocks as blocks
+from siacor import sumnode
 from siacor.wrdata import DataError
 
 BOLTZMANN = 1.380649e-23
@@ -35,7 +36,8 @@ AMPLITUDE = 0.97
 RAMP_POINTS = 2 ** 17
 RAMP_OVERDRIVE = 1.02
 
-# summing-node parasitic over Cs + Cf: the OTA's input pair and the switch junctions, an estimate
+# summing-node parasitic over Cs + Cf of stages 2 to 6: the OTA's input pair and the switch
+# junctions, an estimate; stage 1 takes its own from the core's extraction
 PARASITIC_RATIO = 0.08
 
 
@@ -54,6 +56,7 @@ class Stage:
     noise: float       # OTA and switch noise at the residue, volts rms
     high: float        # comparator thresholds, volts differential
     low: float
+    parasitic: float = PARASITIC_RATIO  # summing-node parasitic over Cs + Cf
 
 
 @dataclasses.dataclass
@@ -75,7 +78,7 @@ def residue(stage, vin, d, vref, settle=True):
     d = np.asarray(d, dtype=float)
     sides = []
     for cs, cf in zip(stage.cs, stage.cf):
-        total = (cs + cf) * (1 + PARASITIC_RATIO)
+        total = (cs + cf) * (1 + stage.parasitic)
         ideal = ((cs + cf) * vin - cs * d * vref) / cf
         vout = ideal
         for _ in range(4):
@@ -203,7 +206,8 @@ def build_converter(figures, curves, sampling, temperature, rng):
             slew=ota[f"ota_{variant}_slew_v_per_us"] * 1e6,
             amplify_time=sampling["amplify_time"],
             noise=ota[f"ota_{variant}_output_noise_uv"] * 1e-6,
-            high=high + offsets[0], low=-high + offsets[1]))
+            high=high + offsets[0], low=-high + offsets[1],
+            parasitic=figures["stage1_parasitic"] if number == 1 else PARASITIC_RATIO))
     flash_offsets = (0.0,) * 3 if rng is None else tuple(rng.normal(0, COMPARATOR_SIGMA, 3))
     flash = tuple(level + offset for level, offset in zip((-outer, 0.0, outer), flash_offsets))
 
@@ -276,6 +280,21 @@ def unit_area(netlist, cell, words, area):
     return unit
 
 
+def stage1_parasitic(netlist):
+    """Stage 1's summing-node parasitic over Cs + Cf from the core's flat extraction in the netlist.
+
+    With equal units, 1 / beta = (Cs + Cf + parasitic) / Cf, so the ratio is 1 / (2 beta) - 1.
+    """
+    try:
+        couplings, mim, devices, _ = sumnode.read(netlist)
+        beta = sumnode.feedback_factor(couplings, sumnode.unit_capacitor(mim), devices)
+    except sumnode.SumnodeError as error:
+        raise ModelError(f"stage 1's summing node: {error}") from None
+    if not 0.2 < beta < 0.5:
+        raise ModelError(f"stage 1's feedback factor from {netlist} is {beta:.3f}, outside 0.2 to 0.5")
+    return 1 / (2 * beta) - 1
+
+
 # the run at one corner
 
 def simulate(directory, header, netlist, root):
@@ -286,6 +305,7 @@ def simulate(directory, header, netlist, root):
         "passives": blocks.passives_deck(header, netlist),
     })
     figures["units"] = read_units(netlist)
+    figures["stage1_parasitic"] = stage1_parasitic(netlist)
     nominal = figures["passives"]
     cs_over_cf = nominal["cap_s1_sp_ff"] / nominal["cap_s1_fp_ff"]
     sampling = blocks.read_sampling(directory, float(os.environ.get("SIGNOFF_VDD", 1.8)), cs_over_cf)
@@ -364,6 +384,7 @@ def main(argv=None):
         print(f"{volts * 1e3:9.2f}  {model_value * 1e3:17.3f}  {value * 1e3:22.3f}  {error:14.3f}")
     print(f"vref_v = {passives['vref_v']:.6f}")
     print(f"cs_over_cf_s1 = {passives['cap_s1_sp_ff'] / passives['cap_s1_fp_ff']:.5f}")
+    print(f"stage1_parasitic_ratio = {figures['stage1_parasitic']:.4f}")
     for variant in blocks.VARIANTS:
         transfer = ota_transfer(curves[variant])
         print(f"ota_{variant}_swing_gain_db = {20 * math.log10(0.8 / abs(transfer(0.4) - transfer(-0.4))):.2f}")

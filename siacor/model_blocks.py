@@ -49,10 +49,17 @@ rclk clk_s clk 50
 """
 
 
+def extracted_core(netlist):
+    """True when the netlist holds stage 1 itself, as the core's flat extraction."""
+    return re.search(r"^\.subckt\s+stage1\s", Path(netlist).read_text(errors="replace"), re.I | re.M) is not None
+
+
 def deck_head(title, header, netlist, root=None):
     lines = [title, "", f'.include "{header}"', f'.include "{netlist}"']
     if root:
-        lines += [f'.include "{root}/spice/stage1.spice"', f'.include "{root}/spice/stage2.spice"']
+        if not extracted_core(netlist):
+            lines.append(f'.include "{root}/spice/stage1.spice"')
+        lines.append(f'.include "{root}/spice/stage2.spice"')
     return "\n".join(lines) + "\n\n"
 
 
@@ -530,6 +537,9 @@ AGREEMENT_STARTS = [("r1p", 0.9), ("r1n", 0.9), ("xs1.xota.cmc", 0.7), ("r2p", 0
 
 def agreement_deck(header, netlist, root, crossing):
     points = agreement_points(crossing)
+    # the flat extraction names the OTA's inner node as the flattened schematic does
+    cmc = "xs1.xota_cmc" if extracted_core(netlist) else "xs1.xota.cmc"
+    starts = [(cmc if node == "xs1.xota.cmc" else node, volts) for node, volts in AGREEMENT_STARTS]
     stop = (WARMUP + len(HELD_INPUTS) + 1) * PERIOD + 12e-9
     return deck_head("model agreement: stage 1 on transistors at five inputs", header, netlist, root) + f"""{supplies()}
 vinp vinp_s vcm_s {pwl(side_points(points, 1))}
@@ -544,18 +554,18 @@ xs1 vinp vinn r1p r1n vcm vrefp vrefn t5 t3 ib1 b1_1 b0_1 p1 p1b p1e p1eb p2 p2b
 xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c2 vdda 0 stage2
 
 * the cmfb has no dc path, so the operating point alone can leave the outputs near ground
-{ic_line(AGREEMENT_STARTS[:6])}
+{ic_line(starts[:6])}
 
 * stage 1 starts in its amplify phase, its summing nodes and comparator inputs on capacitors alone
-{ic_line(AGREEMENT_STARTS[6:])}
+{ic_line(starts[6:])}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vinp_s vinn_s p1e p2e b1_1 b0_1 {" ".join(node for node, _ in AGREEMENT_STARTS)}
+save vinp_s vinn_s p1e p2e b1_1 b0_1 {" ".join(node for node, _ in starts)}
 tran 0.1n {stop:.4e}
-{start_check(AGREEMENT_STARTS)}let vin = v(vinp_s) - v(vinn_s)
+{start_check(starts)}let vin = v(vinp_s) - v(vinn_s)
 let res = v(r1p) - v(r1n)
 wrdata stage1_run.txt vin res p1e p2e b1_1 b0_1
 .endc
