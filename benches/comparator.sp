@@ -1,6 +1,8 @@
 stage-1 comparator thresholds by bisection at the 10 MHz clock
 
-* supplies, reference and clock through their source impedances
+.include $ROOT/spice/stage1.spice
+
+* supplies, reference, bias
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vcm_s vcm_s 0 0.9
@@ -9,6 +11,9 @@ vrp_s vrp_s 0 1.3
 rrp vrp_s vrefp 25
 vrn_s vrn_s 0 0.5
 rrn vrn_s vrefn 25
+iib 0 ibias 10u
+
+* clock through its source impedance
 vclk clk_s 0 pulse(0 {vddd} 5n 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 50
 
@@ -21,24 +26,35 @@ rinn vinn_s vinn 100
 
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c2 vdda 0 clkgen
 xref vrefp vrefn t2 t3 t4 t5 t6 0 refnet
-xsw vinp vinn sp_bot fp_bot sn_bot fn_bot sump sumn outp outn vcm vrefp vrefn cinp cinn h l b1 b0
-+ p1 p1b p1e p1eb p2 p2b vdda 0 sw_s1
-xcap sump sp_bot sump fp_bot sumn sn_bot sumn fn_bot 0 cap_s1
-xhigh cinp cinn t5 t3 c1 h hb vdda 0 comp
-xlow cinp cinn t3 t5 c1 l lb vdda 0 comp
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vdda 0 bias
+xs1 vinp vinn r1p r1n vcm vrefp vrefn t5 t3 ib1 b1 b0 p1 p1b p1e p1eb p2 p2b c1 vdda 0 stage1
 
-* ota_s1 stand-in: summing nodes and outputs held near vcm
-rsump sump vcm 100meg
-rsumn sumn vcm 100meg
-routp outp vcm 10k
-routn outn vcm 10k
+* stage 2's sampling load (cs + cf, 0.5 pF a side) stands in for stage 2, because the comparators
+* take their input from the replica path and a stage-2 instance would only add its ota and latches
+xlp r1p vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+xln r1n vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+
+* cmfb start
+* The switched-capacitor CMFB has no DC path, so the operating point can leave the outputs near
+* ground. Hold them on vcm and cmc near its settled level for the operating point only.
+.ic v(r1p)=0.9 v(r1n)=0.9 v(xs1.xota.cmc)=0.7
+
+* stage 1 starts in its amplify phase
+* Its summing nodes and the comparators' sampled inputs then hang on capacitors and open switches,
+* and only gmin sets them. Start them on vcm, because gmin stepping then fails at low gmin and
+* ngspice's transient fallback drops every initial condition above.
+.ic v(xs1.sump)=0.9 v(xs1.sumn)=0.9 v(xs1.cinp)=0.9 v(xs1.cinn)=0.9
 
 * a relative tolerance of 1e-3 moves a threshold by at most 1 mV, the search's resolution, and
 * takes a third of the time of 1e-4
 .option reltol=1e-3
 
 .control
-save h hb l lb
+save xs1.h xs1.hb xs1.l xs1.lb r1p r1n xs1.xota.cmc xs1.sump xs1.sumn xs1.cinp xs1.cinn
+
+set start_nodes = ( r1p r1n xs1.xota.cmc xs1.sump xs1.sumn xs1.cinp xs1.cinn )
+set start_names = ( r1p r1n xs1_xota_cmc xs1_sump xs1_sumn xs1_cinp xs1_cinn )
+compose start_values values 0.9 0.9 0.7 0.9 0.9 0.9 0.9
 
 * windows of nominal +-64 mV, so 7 steps end on 1 mV
 let hlo = 0.136
@@ -57,13 +73,38 @@ while step < 7
 * the step is capped at 2 ns rather than at the 0.1 ns print step, since only latched decisions are read
   tran 0.1n 400n 0 2n
 
+* every initial condition read back at time zero
+* A name that no longer reaches its node is ignored by ngspice without a word, so it stops the
+* run here. A start off its initial condition means that the operating point fell back to a
+* transient one, which drops them all. It is reported, and the first conversion at each level
+* must absorb it.
+  let start_index = 0
+  while start_index < length(start_values)
+    let element = start_index + 1
+    set node = $start_nodes[$&element]
+    set name = $start_names[$&element]
+    let start = -1e9
+    let start = v($node)[0]
+    if start < -1e8
+      echo "error: no node $node to start from"
+      quit 1
+    end
+    if step eq 0
+      echo "ic_{$name}_v = $&start"
+    end
+    if abs(start - start_values[start_index]) > 1m
+      echo "warning: $node starts at $&start V, not at its initial condition"
+    end
+    let start_index = start_index + 1
+  end
+
 * decisions of the second conversion at each level, read while the latches hold them
   let wh = (time ge 190n) * (time le 198n)
   let wl = (time ge 390n) * (time le 398n)
-  let hq = vecmax(v(h) * wh)
-  let hqb = vecmax(v(hb) * wh)
-  let lq = vecmax(v(l) * wl)
-  let lqb = vecmax(v(lb) * wl)
+  let hq = vecmax(v(xs1.h) * wh)
+  let hqb = vecmax(v(xs1.hb) * wh)
+  let lq = vecmax(v(xs1.l) * wl)
+  let lqb = vecmax(v(xs1.lb) * wl)
   setplot const
   if abs(tran.hq - tran.hqb) < 1.2 or abs(tran.lq - tran.lqb) < 1.2
     let bad = bad + 1

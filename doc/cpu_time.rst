@@ -179,6 +179,24 @@ longest run, 11.5 minutes at tt, is still within the plan's 15. The cuts that th
 the project, so a leaner ota_s1 layout, or fewer time points in the stage1 bench's warm-up
 conversions) are not made in this landing.
 
+With the parallel fingers merged
+--------------------------------
+
+The project now simulates ota_s1 and sw_s1 from its own extraction, with each device's parallel
+fingers merged into one instance (338 to 43 devices in ota_s1, 146 to 62 in sw_s1; see
+doc/design_notes.rst). ``.ci/run`` on a fresh clone of that commit, with an empty HOME on the
+same 8-core machine, took 31.2 minutes of wall time and 195.4 CPU-minutes (11,620 s of user
+and 105 s of system time of the whole script), against the plan's 30 minutes and 200
+CPU-minutes. Other simulations shared the machine during the run, so its wall time is an upper
+figure; the CPU time is the script's own. One stage1 run at tt with 20 mismatch samples took
+16.5 CPU-minutes against about 39 before the merge. That run ended in an error at one corner
+(the model's stage-1 run at ss_cold, see doc/design_notes.rst), so it is a timing record, not
+a pass. Its ramp runs took 10.3 to 11.7 minutes each, within the plan's 15.
+
+The comparator bench now instantiates the drawn core, with its OTA, in place of the
+resistor stand-in (R28). One sample takes 32 s of CPU at tt and about 40 s at ss_cold against
+17 s before, which adds about 20 CPU-minutes over its 80 runs.
+
 Settings
 --------
 

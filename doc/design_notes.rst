@@ -447,3 +447,48 @@ Sign-off time of the drawn OTA and switch strip
    ota_s1_loop_phase_margin gave 70.71, 81.94 and 60.37 degrees at tt, ss_cold and ff_hot on
    both extractions, and sw_s1_sampling_tau 0.454, 0.625 and 0.401 ns. One stage1 run at tt (20
    mismatch samples) took 16.5 CPU-minutes, against about 39 per corner before.
+
+The drawn stage-1 core
+   layout/stage1.tcl reads the four leaves' GDS and places them as the plan's floorplan: the
+   switch strip along the bottom, the array above its bottom-plate feeders, the OTA above the
+   strip's east end and the two comparators below its west end, turned so that their inputs face
+   the strip and mirror images of each other. The bottom plates climb from the strip's feeders to
+   the array's bars on metal4. A vertical channel between array and OTA and a horizontal one
+   between strip and OTA carry the summing nodes, the outputs and the OTA's controls, which come
+   round the strip's east end from its bottom edge. A grounded track separates the summing nodes
+   from the outputs, and no clock crosses them. VSS runs on a metal4 ring over a substrate tap
+   ring and VDDA on a metal5 ring inside it. The first draft failed LVS because the strip's supply
+   rails are 0.5 um bands at its edges, which the straps missed; they now overlap the bands. The
+   core passes DRC (KLayout and Magic) and LVS against spice/stage1.spice with its leaves; its
+   flat extraction holds 564 transistor fingers, merged into 163 devices. Every bench that
+   instantiates stage1 now simulates that extraction, and the sign-off rewrites a deck's
+   xs1.xota.cmc to xs1.xota_cmc, the name that siacor.pex gives Magic's xota.cmc.
+
+Summing-node rules on the drawn core, first attempt
+   siacor/sumnode.py reads the core's flat extraction. The wiring gain error is +0.0419 %
+   against 0.04 % and the feedback factor 0.4236 against 0.45; the ground balance (2.2 fF) and
+   the input coupling (none) hold. The five leaves joined without the core's wiring already give
+   +0.0404 % and 0.4304, so the wiring between the leaves costs 0.0015 % and 0.007. Most of the
+   gain error comes from the array: each top-plate column couples 0.55 fF more to the other
+   side's Cf bottom plate than to its Cs one (sump to fn_bot 1.28 fF against sump to sn_bot
+   0.73 fF), and the outputs add 0.02 %. The feedback factor is short because each summing node
+   carries about 115 fF of wiring, 24 fF of it to the other summing node (counted twice), and
+   76 fF of OTA input pair and reset switches. Both rows stand in signoff/pending. The next
+   attempts are the array's bus order under its top-plate columns, then wider spacing of the
+   top-plate columns and the summing-node channel tracks.
+
+Stage 1's summing-node parasitic in the model
+   The model took the summing-node parasitic of every stage as 8 % of Cs + Cf. The extraction of
+   the core gives 18 % for stage 1 (feedback factor 0.4236), which the model now reads from the
+   netlist that it simulates. model_agreement at tt fell from 1.14 to 0.44 mV.
+
+Operating point of the model's stage-1 run at ss_cold
+   In the fresh-clone run with ota_s1 and sw_s1 merged, the model's stage-1 run at ss_cold failed
+   its operating point (dynamic and true gmin stepping and source stepping), ngspice fell back to
+   a transient one, and the deck's start check stopped on r1p at 0.67 V. A 1 Tohm shunt from
+   every node to ground (rshunt) lets true gmin stepping converge, and the model's deck now
+   carries it; it leaks at most 2 pA from any node. The same shunt in the stage1 bench did not
+   remove its fallbacks: two of its 20 ss_cold samples (5 and 17) still fell back, and with an
+   initial condition on the comparators' latches as well four did. The stage1 bench keeps
+   reporting such a start and going on, and the sign-off's note on it stays.
+

@@ -169,11 +169,12 @@ yet says so, and its row stands in signoff/pending.
      - medium
      - sw_s1 as a strip under the array, short summing-node stubs, coupling rules read from the
        extracted stage
-     - partly built: sw_s1 is drawn as the strip, with sump and sumn rising straight from the
-       reset switches (0.19 fF from sump to outn, 0.25 fF from sump to sumn in the strip).
-       The rules on the assembled core are not built yet. The drawn array alone gives SUMP and
-       SUMN 19.9 and 19.6 fF to ground, and 1.45 and 1.67 fF to the other side's bottom plates
-       through neighbouring units
+     - the summing-node rows of signoff/siacor.toml (bench sumnode, siacor/sumnode.py on the
+       core's flat extraction). In the drawn core the summing nodes run in their own channel
+       tracks beside a grounded shield track, with no clock crossing them. The wiring gain
+       error is 0.0419 % against 0.04 %, and 0.0404 % of it is already in the leaves (the
+       array's top plates couple 0.55 fF more to the other side's Cf bottom plate than to its
+       Cs one); pending with its figure
    * - R25
      - sw_s1's DC on-resistance row cannot see a layout fault under capacitance-only extraction
      - low
@@ -187,31 +188,40 @@ yet says so, and its row stands in signoff/pending.
      - one signed wiring gain error from the charge balance of both summing nodes over every
        parasitic capacitance, with the feedback factor, the SUMP and SUMN ground balance and the
        input couplings beside it
-     - not built yet: the summing-node script reads the flat extraction of the assembled core
+     - siacor/sumnode.py on the core's flat extraction, rows summing_wiring_gain_error,
+       summing_feedback_factor, summing_vss_balance and summing_input_coupling;
+       tests/test_sumnode.py (a coupling of known gain effect on each side, equal and unequal
+       cross couplings, the ground balance in both orders, missing and garbled netlists)
    * - R27
      - cap_s1 has no substrate tap, so its plates couple to an untied substrate node
      - low
      - every drawn leaf ties the substrate under it to VSS with taps; cap_s1 has a tap ring
        outside its dummy ring, strapped to the dummies' VSS bridge
-     - the extractions of comp, cap_s1, ota_s1 and sw_s1 (``signoff extract`` in this landing)
-       hold no untied substrate node; the summing-node script of the core is not built yet
+     - the extractions of comp, cap_s1, ota_s1 and sw_s1 hold no untied substrate node, and
+       the core's row untied_substrate counts none in its flat extraction (the core adds a tap
+       ring under its VSS ring)
    * - R28
      - the comparator bench stands in for ota_s1 with resistors and never sees the core's wiring
      - medium
      - the comparator bench instantiates stage1 once the core is drawn; a figure past 45 mV is
        answered by sizing, never by a redraw
-     - not built yet: the core is not drawn
+     - not built yet: the core is drawn, and every other bench that holds stage 1 simulates
+       its flat extraction; the comparator bench's change is listed in signoff/pending under
+       stage1_layout until it lands
    * - R29
      - an .ic on a node that the extraction renamed is ignored without a word
      - medium
      - every bench reads back at time zero each node that it sets by .ic and fails on a missing
        one; ota_s1 labels cmc in its top cell
-     - the stage1, settling, ota, ramp and power benches and the model's decks on the
-       extraction of ota_s1
+     - the stage1, settling, aperture, ota, ramp, power and stage1_gain benches and the
+       model's decks on the core's flat extraction, where the OTA's node is xs1.xota_cmc (the
+       model names it by what its netlist holds; the sign-off rewrites the benches' names);
+       tests/test_pex.py renames a hierarchical name and refuses a rename that joins two nets
    * - R30
      - per-coupling limits add up to twice the wiring budget, and the total passes the core's
        row while the specification's limit fails
      - medium
      - the wiring figure is summed (R26) and the core's own row holds its residue gain within
        0.20 % of 2 without mismatch
-     - not built yet: signoff/stage1.toml comes with the drawn core
+     - stage1_residue_gain_error in signoff/stage1.toml on the core's flat extraction
+       (+0.006, +0.020 and -0.016 % at tt, ss_cold and ff_hot); the summed wiring figure of R26

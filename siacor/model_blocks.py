@@ -556,6 +556,10 @@ xs2 r1p r1n r2p r2n vcm vrefp vrefn t5 t3 ib2 b1_2 b0_2 p2 p2b p2e p2eb p1 p1b c
 * the cmfb has no dc path, so the operating point alone can leave the outputs near ground
 {ic_line(starts[:6])}
 
+* 1 Tohm from every node to ground gives the floating nodes a dc path: without it gmin stepping
+* failed at ss_cold and the transient fallback dropped every initial condition
+.option rshunt=1e12
+
 * stage 1 starts in its amplify phase, its summing nodes and comparator inputs on capacitors alone
 {ic_line(starts[6:])}
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -299,3 +300,20 @@ def test_netlist_without_the_arrays_fails(tmp_path):
     path.write_text(".subckt comp a b\n.ends\n")
     with pytest.raises(model.ModelError):
         model.read_units(path)
+
+
+def test_stage1_parasitic_is_read_from_the_core_netlist(tmp_path):
+    case = Path(__file__).parent / "cases" / "sumnode" / "balanced.spice"
+    base = model.stage1_parasitic(case)
+    # 100 fF more from each summing node to vss, over Cs + Cf of 4 x 207.6 fF each
+    loaded = tmp_path / "loaded.spice"
+    loaded.write_text(case.read_text().replace("C1 vss sumn 10f", "C1 vss sumn 110f")
+                      .replace("C0 sump vss 10f", "C0 sump vss 110f"))
+    assert model.stage1_parasitic(loaded) - base == pytest.approx(100 / (8 * 207.6), rel=0.02)
+
+
+def test_stage1_parasitic_needs_the_core(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt stage2 a b\nC0 a b 1f\n.ends\n")
+    with pytest.raises(model.ModelError, match="stage 1"):
+        model.stage1_parasitic(other)
