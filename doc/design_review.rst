@@ -205,9 +205,9 @@ yet says so, and its row stands in signoff/pending.
      - medium
      - the comparator bench instantiates stage1 once the core is drawn; a figure past 45 mV is
        answered by sizing, never by a redraw
-     - not built yet: the core is drawn, and every other bench that holds stage 1 simulates
-       its flat extraction; the comparator bench's change is listed in signoff/pending under
-       stage1_layout until it lands
+     - comparator_high_threshold and comparator_low_threshold: the comparator bench
+       instantiates stage1, which the sign-off simulates as the core's flat extraction with its
+       OTA, and loads the outputs with stage 2's sampling capacitance
    * - R29
      - an .ic on a node that the extraction renamed is ignored without a word
      - medium
