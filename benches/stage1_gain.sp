@@ -109,10 +109,11 @@ if lag2 < 40n or lag2 > 60n or lag3 < 40n or lag3 > 60n
 end
 
 * residue instants
-* The residue is read 0.2 ns before p2e crosses half supply, because the edge itself kicks
-* stage 1's output by up to 3 mV within 50 ps.
-let tq2 = tr2 - 0.2n
-let tq3 = tr3 - 0.2n
+* The residue is read 0.3 ns before p2e crosses half supply, because the edge itself kicks
+* stage 1's output by up to 3 mV within 50 ps. At ss_cold p2e has already fallen to 90 % of the
+* supply 0.2 ns before that crossing.
+let tq2 = tr2 - 0.3n
+let tq3 = tr3 - 0.3n
 let vedge = 0.9 * vdd_half * 2
 let e2 = -1
 let e3 = -1
