@@ -492,3 +492,12 @@ Operating point of the model's stage-1 run at ss_cold
    initial condition on the comparators' latches as well four did. The stage1 bench keeps
    reporting such a start and going on, and the sign-off's note on it stays.
 
+
+Residue instant of the core's own gain row at ss_cold
+   In the fresh-clone run the stage1_gain bench stopped at ss_cold on its own check that p2e is
+   still high when the residue is read: 0.2 ns before p2e crosses half supply it had already
+   fallen to 1.538 V against the 1.539 V (90 %) that the check asks. At ss_cold the clock
+   generator's edges are slow enough that the read fell on the start of the edge. A probe of
+   the ss_cold run shows the residue flat to 0.01 mV from 1 ns to 0.3 ns before the crossing,
+   with a gain of 2.00172 (+0.086 %), and moving once the edge starts. The bench now reads the
+   residue 0.3 ns before the crossing, where p2e is at the supply at every corner.
