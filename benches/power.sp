@@ -53,15 +53,16 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 * the operating point with the gates in place needs gmin stepping that costs as much as the whole
 * transient, so the run starts from uic with reset low; the stage outputs start at vcm and each cmc
 * near its settled level, and the analog side has settled long before the window at 0.6 us
+* stage 1 is simulated as the drawn core's flat extraction, which names the OTA's node xota_cmc
 .ic v(xdut.xadc.r1p)=0.9 v(xdut.xadc.r1n)=0.9 v(xdut.xadc.r2p)=0.9 v(xdut.xadc.r2n)=0.9
 + v(xdut.xadc.r3p)=0.9 v(xdut.xadc.r3n)=0.9 v(xdut.xadc.r4p)=0.9 v(xdut.xadc.r4n)=0.9
 + v(xdut.xadc.r5p)=0.9 v(xdut.xadc.r5n)=0.9 v(xdut.xadc.r6p)=0.9 v(xdut.xadc.r6n)=0.9
-+ v(xdut.xadc.xs1.xota.cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
++ v(xdut.xadc.xs1.xota_cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
 + v(xdut.xadc.xs4.xota.cmc)=0.7 v(xdut.xadc.xs5.xota.cmc)=0.7 v(xdut.xadc.xs6.xota.cmc)=0.7
 
 .control
 save vdda#branch vddd#branch dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
+save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
 
 * the step is capped at 4 ns rather than at the 1 ns print step, since the figure is an average
 tran 1n 1u 0 4n uic
@@ -71,7 +72,7 @@ tran 1n 1u 0 4n uic
 * here.
 * Under uic no operating point is solved, so the start values are reported but not held to
 * the initial conditions.
-set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
+set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
 set start_names = ( xdut_xadc_r1p xdut_xadc_r1n xdut_xadc_r2p xdut_xadc_r2n xdut_xadc_r3p xdut_xadc_r3n xdut_xadc_r4p xdut_xadc_r4n xdut_xadc_r5p xdut_xadc_r5n xdut_xadc_r6p xdut_xadc_r6n xdut_xadc_xs1_xota_cmc xdut_xadc_xs2_xota_cmc xdut_xadc_xs3_xota_cmc xdut_xadc_xs4_xota_cmc xdut_xadc_xs5_xota_cmc xdut_xadc_xs6_xota_cmc )
 compose start_values values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.7 0.7 0.7 0.7 0.7 0.7
 let start_index = 0

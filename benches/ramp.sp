@@ -36,22 +36,23 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 
 * the switched-capacitor cmfb has no dc path, so the operating point can leave the stage outputs
 * near ground; start them at vcm and each cmc near its settled level
+* stage 1 is simulated as the drawn core's flat extraction, which names the OTA's node xota_cmc
 .ic v(xdut.xadc.r1p)=0.9 v(xdut.xadc.r1n)=0.9 v(xdut.xadc.r2p)=0.9 v(xdut.xadc.r2n)=0.9
 + v(xdut.xadc.r3p)=0.9 v(xdut.xadc.r3n)=0.9 v(xdut.xadc.r4p)=0.9 v(xdut.xadc.r4n)=0.9
 + v(xdut.xadc.r5p)=0.9 v(xdut.xadc.r5n)=0.9 v(xdut.xadc.r6p)=0.9 v(xdut.xadc.r6n)=0.9
-+ v(xdut.xadc.xs1.xota.cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
++ v(xdut.xadc.xs1.xota_cmc)=0.7 v(xdut.xadc.xs2.xota.cmc)=0.7 v(xdut.xadc.xs3.xota.cmc)=0.7
 + v(xdut.xadc.xs4.xota.cmc)=0.7 v(xdut.xadc.xs5.xota.cmc)=0.7 v(xdut.xadc.xs6.xota.cmc)=0.7
 
 .control
 set wr_singlescale
 set wr_vecnames
 save dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.b1_1 xdut.b0_1 xdut.b1_2 xdut.b0_2 xdut.b1_3 xdut.b0_3 xdut.b1_4 xdut.b0_4 xdut.b1_5 xdut.b0_5 xdut.b1_6 xdut.b0_6 xdut.th0 xdut.th1 xdut.th2 xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.p1e xdut.xadc.p2e
-save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
+save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
 tran 1n $&tstop 0 5n
 * every initial condition read back at time zero
 * A name that no longer reaches its node is ignored by ngspice without a word, and the transient
 * fallback of a failed operating point drops them all, so either stops the run here.
-set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota.cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
+set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
 set start_names = ( xdut_xadc_r1p xdut_xadc_r1n xdut_xadc_r2p xdut_xadc_r2n xdut_xadc_r3p xdut_xadc_r3n xdut_xadc_r4p xdut_xadc_r4n xdut_xadc_r5p xdut_xadc_r5n xdut_xadc_r6p xdut_xadc_r6n xdut_xadc_xs1_xota_cmc xdut_xadc_xs2_xota_cmc xdut_xadc_xs3_xota_cmc xdut_xadc_xs4_xota_cmc xdut_xadc_xs5_xota_cmc xdut_xadc_xs6_xota_cmc )
 compose start_values values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.7 0.7 0.7 0.7 0.7 0.7
 let start_index = 0
