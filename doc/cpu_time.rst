@@ -197,6 +197,76 @@ The comparator bench now instantiates the drawn core, with its OTA, in place of 
 resistor stand-in (R28). One sample takes 32 s of CPU at tt and about 40 s at ss_cold against
 17 s before, which adds about 20 CPU-minutes over its 80 runs.
 
+With the stage-1 core drawn
+---------------------------
+
+Every bench that holds stage 1 now simulates the core's flat extraction (163 devices after the
+merge, with the wiring between the leaves), and the comparator bench instantiates the core with
+its OTA. ``.ci/run`` on a fresh clone of commit 0d7d30d, with an empty HOME
+on the same 8-core machine and nothing else running, took 31.3 minutes of wall time and 220.7
+CPU-minutes (13,138 s of user and 104 s of system time of the whole script), against the plan's
+30 minutes and 200 CPU-minutes. Both are missed. On a 2-core machine the same CPU time gives
+about 110 minutes, inside CI's 120 but with little to spare. That run ended with the spec check
+open on the two summing-node rows in signoff/pending and the planted fault cf_short in error,
+because its build did not remake the core's extraction; ``make pex`` is now part of that build.
+The table gives each bench's run time summed over its run folders in that run (each from its
+folder's creation to its last output) and its longest single run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU-minutes
+     - longest run, minutes
+   * - stage1
+     - 80
+     - 69.1
+     - 1.4
+   * - comparator
+     - 80
+     - 49.8
+     - 0.9
+   * - ramp
+     - 4
+     - 41.6
+     - 11.1
+   * - settling
+     - 4
+     - 14.1
+     - 3.6
+   * - aperture
+     - 4
+     - 14.1
+     - 3.7
+   * - model
+     - 4
+     - 10.7
+     - 2.9
+   * - thresholds
+     - 1
+     - 6.1
+     - 6.1
+   * - startup
+     - 4
+     - 5.0
+     - 1.3
+   * - power
+     - 1
+     - 4.3
+     - 4.3
+   * - flow, ota, sumnode, logic
+     - 10
+     - 3.5
+     - 1.9
+
+The benches sum to 218 CPU-minutes. The 160 mismatch runs of the stage1 and comparator benches
+now take 55 % of it: the comparator bench doubled with the OTA in the core, and each of its seven
+search steps spends about two thirds of its time on the operating point. The cuts left to make
+are in those two benches (an operating point solved once per comparator search instead of at
+each step, fewer time points in the stage1 bench's warm-up conversions), each to be shown to move
+its figures by under a tenth of their margin.
+
 Settings
 --------
 

@@ -501,3 +501,13 @@ Residue instant of the core's own gain row at ss_cold
    the ss_cold run shows the residue flat to 0.01 mV from 1 ns to 0.3 ns before the crossing,
    with a gain of 2.00172 (+0.086 %), and moving once the edge starts. The bench now reads the
    residue 0.3 ns before the crossing, where p2e is at the supply at every corner.
+
+OTA node name in the whole-converter benches
+   The first fresh-clone run with the core extracted stopped every ramp and power run on its
+   start check: "no node xdut.xadc.xs1.xota.cmc". The sign-off rewrote xs1.xota.cmc to
+   xs1.xota_cmc in the decks that instantiate stage1 themselves, but not in the ramp and power
+   decks, which reach stage 1 through the macro and the converter (xdut.xadc.xs1). Without its
+   initial condition the ss_cold ramp run also took 18.9 minutes against 11.7 before, since its
+   operating point came only from source stepping. Both decks now name the node as the core's
+   extraction does (xdut.xadc.xs1.xota_cmc), and their read-back stops the run if that name
+   ever misses again.

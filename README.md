@@ -17,81 +17,89 @@ to 1.89 V over -40 to 105 C.
 
 ## Results
 
-Four stage-1 leaves are drawn in Magic and pass DRC and LVS on their own configurations: the
-comparator (comp), the capacitor array (cap_s1), the OTA (ota_s1) and the switch network (sw_s1).
-Every bench simulates their Magic extraction, so all fifteen comparators and the stage-1 OTA,
-array and switches of each run below are extracted layout, each as its own leaf. The wiring
-between the leaves, and the rest of the macro, is schematic (xschem leaf cells, hand-written SPICE
-above them, kit devices with junction areas and estimated wire loads). Rows run at tt, ss_cold
+The stage-1 core is drawn in Magic: its four leaves, the comparator (comp), the capacitor array
+(cap_s1), the OTA (ota_s1) and the switch network (sw_s1), and the core (stage1) that places and
+wires them with two comparators, supply rings and a substrate tap ring. Each passes DRC and LVS on
+its own configuration. Every bench that holds stage 1 simulates the core's flat capacitance
+extraction, wiring between the leaves included, and the comparators of stages 2 to 6 and the
+flash simulate comp's extraction. The rest of the macro is schematic (xschem leaf cells,
+hand-written SPICE above them, kit devices with junction areas and estimated wire loads). Rows run at tt, ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_hot (1.89 V, 105 C), and rows marked 20 samples run
 a fixed-seed mismatch set at each corner. The worst figures come from one `signoff run
 signoff/siacor.toml` of this landing in a fresh clone, except as noted below the table.
 
 | row | limit | worst | where | view | bench |
 |---|---|---|---|---|---|
-| ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | comp, cap_s1, ota_s1, sw_s1 extracted | ramp |
-| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | comp, cap_s1, ota_s1, sw_s1 extracted | ramp |
-| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | comp, cap_s1, ota_s1, sw_s1 extracted | ramp |
-| stage1_gain_error (20 samples) | +-0.25 % | +0.154 % | ss_cold | comp, cap_s1, ota_s1, sw_s1 extracted | stage1 |
-| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 28.6 ns | ff_hot | comp, cap_s1, ota_s1, sw_s1 extracted | settling |
+| ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | stage-1 core extracted | ramp |
+| ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | stage-1 core extracted | ramp |
+| test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | stage-1 core extracted | ramp |
+| stage1_gain_error (20 samples) | +-0.25 % | +0.149 % | ss_cold | stage-1 core extracted | stage1 |
+| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 29.1 ns | ff_hot | stage-1 core extracted | settling |
 | ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.9 dB | ota_s1, ss_hot | ota_s1 extracted | ota |
 | ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 60.85 deg | ota_s1, ff_hot | ota_s1 extracted | ota |
 | ota_cm_phase_margin | >= 45 deg | 81.2 deg | ota_s2, ff_hot | ota_s1 extracted | ota |
 | startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.6 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
-| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 32.0 mV | ss_hot | comp, cap_s1, ota_s1, sw_s1 extracted | comparator |
-| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -27.8 mV | ss_cold | comp, cap_s1, ota_s1, sw_s1 extracted | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.92 mW | tt | comp, cap_s1, ota_s1, sw_s1 extracted | power |
-| sndr near fs/2 | >= 46 dB | 48.85 dB | ss_cold | model | model |
-| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 1.14 mV | ss_cold | model against comp, cap_s1, ota_s1, sw_s1 extracted | model |
-| sndr_stretch | >= 48 dB | 48.85 dB | ss_cold | model | model |
-| dnl_stretch | <= 0.5 LSB | 0.09 LSB | ff_hot | model | model |
+| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 34.5 mV | ss_cold | stage-1 core extracted | comparator |
+| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -32.7 mV | ss_cold | stage-1 core extracted | comparator |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.92 mW | tt | stage-1 core extracted | power |
+| sndr near fs/2 | >= 46 dB | 48.84 dB | ss_cold | model | model |
+| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 0.94 mV | ss_cold | model against the stage-1 core extracted | model |
+| sndr_stretch | >= 48 dB | 48.84 dB | ss_cold | model | model |
+| dnl_stretch | <= 0.5 LSB | 0.08 LSB | tt | model | model |
 | logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | RTL | logic |
 | logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | RTL | logic |
 | logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | routed logic | flow |
 | logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | routed logic | flow |
 | logic_route (violations after detailed routing) | 0 | 0 | | routed logic | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 12.5 mV | stages 3 and 5, tt | comp extracted | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.276 ns | ss_cold | comp, cap_s1, ota_s1, sw_s1 extracted | aperture |
-| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | comp, cap_s1, ota_s1, sw_s1 extracted | ramp |
-| stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | comp, cap_s1, ota_s1, sw_s1 extracted | stage1 |
-| stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | comp, cap_s1, ota_s1, sw_s1 extracted | stage1 |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.283 ns | ss_cold | stage-1 core extracted | aperture |
+| ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | stage-1 core extracted | ramp |
+| stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
+| stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
+| summing_wiring_gain_error (own row, stage-1 gain error from the core's wiring) | +-0.04 % | +0.0419 %, not met | | stage-1 core extraction | sumnode |
+| summing_feedback_factor (own row) | >= 0.45 | 0.4236, not met | | stage-1 core extraction | sumnode |
+| summing_vss_balance (own row, SUMP against SUMN to VSS) | <= 3 fF | 2.20 fF | | stage-1 core extraction | sumnode |
+| summing_input_coupling (own row, VINP or VINN to a summing node) | <= 0.2 fF | 0 fF | | stage-1 core extraction | sumnode |
+| untied_substrate (own row, in the core's extraction) | 0 | 0 | | stage-1 core extraction | sumnode |
 
 The model's SNDR and agreement come from its own block simulations at the corner (OTA gain curve,
 bandwidth, slew and an estimate of its noise from .noise, sampling switch, reference ladder, the
-drawn array's Cs and Cf read from its extraction) and one stage-1 transistor run. The power
+drawn array's Cs and Cf read from its extraction, stage 1's summing-node parasitic read from the
+core's extraction) and one stage-1 transistor run on the extracted core. The summing-node rows
+are read from the core's flat extraction by `python3 -m siacor.sumnode`. The power
 figure uses the synthesised logic without its clock tree and wiring; a scratch run of the routed
 netlist with its extracted wire load drew about 0.05 mW on VDDD against 0.02 mW, so the macro's
 total is near 4.9 mW. The logic slack comes from the routed layout of the logic block, timed by
 the flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
 
-In that run stage1_gain_error was judged on 79 of its 80 runs: at ss_cold, mismatch sample 14
-failed its operating point, ngspice fell back to a transient one that dropped the initial
-conditions, and the bench then stopped on its own start check. The bench now reports such a
-start and goes on. A `signoff sim` of ss_cold after that change met the row on all 20 samples
-(worst +0.154 %, sample 5, as in the whole run; sample 14 gave 0.072 %). supply_power stopped on the same check in that run, which its
-bench, started by uic, no longer holds to the initial conditions; its figure (4.92 mW) comes
-from a `signoff sim` at tt after that change.
+In the stage1 bench's ss_cold runs, two of the 20 mismatch samples still reach their operating
+point only through ngspice's transient fallback, which drops the initial conditions. The bench
+reports such a start and judges the sample after its two warm-up conversions, and the sign-off
+prints a note on it (doc/design_notes.rst).
 
-The comparator rows moved with the new leaves' mismatch draws: each drawn leaf hands the draws
-to its devices in its own order, so the 20-sample figures move with every layout (the low
-comparator gave -44.1 mV at ss_hot in the previous landing and -27.8 mV at ss_cold now). The
+The comparator rows now come from the comparator bench on the drawn core with its OTA, where the
+previous landing stood in for ota_s1 with resistors. The mismatch draws move with every layout,
+since each drawn cell hands them to its devices in its own order (the low comparator gave
+-44.1 mV at ss_hot two landings ago and -32.7 mV at ss_cold now). The
 300-sample run that would settle the comparator's true spread has not been run.
 
 Not met, and listed in signoff/pending:
 
-- the assembled stage-1 core is not drawn yet, so the specification's binding stage-1 rows (gain
-  error, settling, comparator thresholds) are judged with the four leaves extracted one by one,
-  not yet on the extracted core with its wiring between them.
+- summing_wiring_gain_error, +0.0419 % against 0.04 %, and summing_feedback_factor, 0.4236
+  against 0.45, on the core's extraction. The leaves alone already give +0.0404 % and 0.430, so
+  the fix lies mostly in the array's top-plate and bus layout (doc/design_notes.rst).
 
-Missed and not in any row: the whole `signoff run` of this landing took 54 minutes of wall time
-and 314 CPU-minutes on 8 cores, against the plan's 30 minutes and 200 CPU-minutes
-(doc/cpu_time.rst).
+Missed and not in any row: CPUTIME_SENTENCE
 
 ### Drawn cells
 
 Each drawn cell has a configuration of kind analog (signoff/comp.toml, signoff/cap_s1.toml,
-signoff/ota_s1.toml, signoff/sw_s1.toml) that runs DRC, LVS and extraction on it and holds one row
-on the block alone, at tt, ss_cold and ff_hot. `make layout` draws every cell from its Magic
+signoff/ota_s1.toml, signoff/sw_s1.toml, signoff/stage1.toml) that runs DRC, LVS and extraction on
+it and holds one row on the block alone, at tt, ss_cold and ff_hot. The benches simulate comp and
+cap_s1 from the sign-off's own extraction, and ota_s1, sw_s1 and the core from the project's
+(`make pex`: Magic's flat extraction with every coupling capacitance, each device's parallel
+fingers merged into one instance by siacor/pex.py), which the sign-off matches against the
+schematic like its own. `make layout` draws every cell from its Magic
 script in layout/. Every cell ties the substrate under it to VSS with taps, and no extraction
 holds an untied substrate node.
 
@@ -101,6 +109,7 @@ holds an untied substrate node.
 | cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
 | ota_s1 | 18697 um2 | loop phase margin at beta 0.45 on its stage-2 load | >= 60 deg | 70.7 deg | 81.9 deg | 60.4 deg |
 | sw_s1 | 6926 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
+| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | STAGE1_TT | STAGE1_SS | STAGE1_FF |
 
 The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
 dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
@@ -118,6 +127,16 @@ left edge that faces the array and the outputs at the right edge. The switch net
 whose two sides are mirror images: the replica capacitors and replica path at its left end, where
 the comparators sit, then the input gates, the DAC switches and encoder, and the Cf flip and
 top-plate reset switches at its right end under the OTA.
+
+The core places the switch strip along the bottom, the array above its bottom-plate feeders, the
+OTA above the strip's east end and the two comparators, mirror images of each other, below its
+west end with their inputs facing it. The summing nodes and outputs run in a channel between
+array and OTA, the summing nodes beside a grounded shield track and crossed by no clock, and the
+OTA's controls come round the strip's east end. VSS runs on a metal4 ring over a substrate tap
+ring and VDDA on a metal5 ring inside it; every port is labelled on the core's edge or on its
+route.
+
+![stage-1 core, drawn](doc/layout_stage1.png)
 
 ![comp, drawn](doc/layout_comp.png) ![cap_s1, drawn](doc/layout_cap_s1.png)
 ![ota_s1, drawn](doc/layout_ota_s1.png) ![sw_s1, drawn](doc/layout_sw_s1.png)
@@ -139,8 +158,9 @@ this landing, on the extraction.
 | comparator path behind the MDAC, high / low threshold | 0.201 / 0.216 ns | aperture |
 | sampling time constant of the drawn switch strip | 0.454 ns | sw_tau |
 
-Except where the run says schematic or previous landing, these figures have comp, cap_s1, ota_s1
-and sw_s1 extracted (the previous landing had comp and cap_s1 extracted). At ss_cold
+These figures come from the previous landing, where comp, cap_s1, ota_s1 and sw_s1 were
+extracted one by one, except where the run says schematic or an earlier landing; they have not
+been rerun on the drawn core. At ss_cold
 the sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns sampling time constant,
 against the plan's 150 ohm and 1 ns. The comparators see the input through a replica whose
 0.77 pF capacitors give it half again the MDAC's sampling time constant, so that its lag also
@@ -226,22 +246,20 @@ switch networks, summed from their netlists.
 The project needs ngspice 45, xschem, Icarus Verilog, Yosys and the OpenROAD flow scripts in
 $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python with numpy, scipy, matplotlib, pytest and
 cocotb, Magic and netgen, and the `signoff` sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. Every configuration of this landing ends `SIGNOFF PASS`, but
-that pass is with comp and cap_s1 extracted and the rest of stage 1 on its schematic: the
-specification's requirement that the binding stage-1 rows hold on the extracted core stands open
-in signoff/pending (stage1_layout), which `signoff run` does not judge.
+from `signoff run` is signed off. SIGNOFF_SENTENCE
 
 | command | does |
 |---|---|
 | `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 9 CPU-minutes) |
-| `make test` | builds the same, runs pytest, then `signoff run` on every configuration in signoff/ (comp, cap_s1, then siacor), and fails when any of them fails |
+| `make test` | builds the same, runs pytest, then `signoff run` on every configuration in signoff/ (the drawn cells and the core, then siacor), and fails when any of them fails |
 
 `bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
 prints signoff/pending. One bench at one corner runs with
 `signoff sim signoff/siacor.toml BENCH --corner tt`, where BENCH is one of ota, startup, clkgen,
-comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, logic and flow;
-`signoff sim signoff/comp.toml comp_decision` and `signoff sim signoff/cap_s1.toml cap_ratio` run
-the drawn cells' own benches.
+comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, sumnode, logic and flow;
+`signoff sim signoff/comp.toml comp_decision`, `signoff sim signoff/cap_s1.toml cap_ratio`,
+`signoff sim signoff/ota_s1.toml ota_s1_loop`, `signoff sim signoff/sw_s1.toml sw_tau` and
+`signoff sim signoff/stage1.toml stage1_gain` run the drawn cells' own benches.
 
 ## Ports
 
