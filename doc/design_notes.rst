@@ -489,8 +489,11 @@ Operating point of the model's stage-1 run at ss_cold
    every node to ground (rshunt) lets true gmin stepping converge, and the model's deck now
    carries it; it leaks at most 2 pA from any node. The same shunt in the stage1 bench did not
    remove its fallbacks: two of its 20 ss_cold samples (5 and 17) still fell back, and with an
-   initial condition on the comparators' latches as well four did. The stage1 bench keeps
-   reporting such a start and going on, and the sign-off's note on it stays.
+   initial condition on the comparators' latches as well four did, so neither was kept. In the
+   fresh-clone run on the core's extraction, without either, no stage-1 run fell back and the
+   sign-off printed no note on it; its convergence at ss_cold rests on gmin stepping and can
+   move with any change of the extraction. The stage1 bench keeps reporting such a start and
+   going on.
 
 
 Residue instant of the core's own gain row at ss_cold
@@ -511,3 +514,10 @@ OTA node name in the whole-converter benches
    operating point came only from source stepping. Both decks now name the node as the core's
    extraction does (xdut.xadc.xs1.xota_cmc), and their read-back stops the run if that name
    ever misses again.
+
+Figures that move between identical runs
+   Two fresh-clone runs of the same sources gave slightly different figures: the high
+   comparator threshold 34.18 and 34.03 mV, supply power 4.939 and 4.953 mW, and the core's own
+   residue gain error at ss_cold +0.048 and +0.052 % (a run in the work tree gave +0.086 %).
+   Each ngspice run takes one thread, so the cause is not known yet; the row limits are far
+   from these spreads, and the README quotes the last fresh-clone run.

@@ -39,20 +39,20 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 60.85 deg | ota_s1, ff_hot | ota_s1 extracted | ota |
 | ota_cm_phase_margin | >= 45 deg | 81.2 deg | ota_s2, ff_hot | ota_s1 extracted | ota |
 | startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.6 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
-| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 34.5 mV | ss_cold | stage-1 core extracted | comparator |
-| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -32.7 mV | ss_cold | stage-1 core extracted | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.92 mW | tt | stage-1 core extracted | power |
+| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 34.0 mV | ss_cold | stage-1 core extracted | comparator |
+| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -32.4 mV | ss_cold | stage-1 core extracted | comparator |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.95 mW | tt | stage-1 core extracted | power |
 | sndr near fs/2 | >= 46 dB | 48.84 dB | ss_cold | model | model |
 | model_agreement (stage-1 residue at five inputs) | <= 3 mV | 0.94 mV | ss_cold | model against the stage-1 core extracted | model |
 | sndr_stretch | >= 48 dB | 48.84 dB | ss_cold | model | model |
-| dnl_stretch | <= 0.5 LSB | 0.08 LSB | tt | model | model |
+| dnl_stretch | <= 0.5 LSB | 0.09 LSB | ff_hot | model | model |
 | logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | RTL | logic |
 | logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | RTL | logic |
 | logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | routed logic | flow |
 | logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | routed logic | flow |
 | logic_route (violations after detailed routing) | 0 | 0 | | routed logic | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 12.5 mV | stages 3 and 5, tt | comp extracted | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.283 ns | ss_cold | stage-1 core extracted | aperture |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.281 ns | ss_cold | stage-1 core extracted | aperture |
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | stage-1 core extracted | ramp |
 | stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
@@ -72,15 +72,15 @@ netlist with its extracted wire load drew about 0.05 mW on VDDD against 0.02 mW,
 total is near 4.9 mW. The logic slack comes from the routed layout of the logic block, timed by
 the flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
 
-In the stage1 bench's ss_cold runs, two of the 20 mismatch samples still reach their operating
-point only through ngspice's transient fallback, which drops the initial conditions. The bench
-reports such a start and judges the sample after its two warm-up conversions, and the sign-off
-prints a note on it (doc/design_notes.rst).
+In the fresh-clone run of this landing every stage-1 operating point converged without ngspice's
+transient fallback, so the sign-off's note on it is gone. The stage1 bench still reports a start
+off its initial conditions and judges such a sample after its two warm-up conversions, since
+trial runs at ss_cold with other start settings did fall back (doc/design_notes.rst).
 
 The comparator rows now come from the comparator bench on the drawn core with its OTA, where the
 previous landing stood in for ota_s1 with resistors. The mismatch draws move with every layout,
 since each drawn cell hands them to its devices in its own order (the low comparator gave
--44.1 mV at ss_hot two landings ago and -32.7 mV at ss_cold now). The
+-44.1 mV at ss_hot two landings ago and -32.4 mV at ss_cold now). The
 300-sample run that would settle the comparator's true spread has not been run.
 
 Not met, and listed in signoff/pending:
@@ -89,7 +89,9 @@ Not met, and listed in signoff/pending:
   against 0.45, on the core's extraction. The leaves alone already give +0.0404 % and 0.430, so
   the fix lies mostly in the array's top-plate and bus layout (doc/design_notes.rst).
 
-Missed and not in any row: CPUTIME_SENTENCE
+The whole `.ci/run` of this landing on a fresh clone took 30.0 minutes of wall time and 192
+CPU-minutes on 8 cores, within the plan's 30 minutes and 200 CPU-minutes, with nothing to spare
+on the wall time (doc/cpu_time.rst).
 
 ### Drawn cells
 
@@ -109,7 +111,7 @@ holds an untied substrate node.
 | cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
 | ota_s1 | 18697 um2 | loop phase margin at beta 0.45 on its stage-2 load | >= 60 deg | 70.7 deg | 81.9 deg | 60.4 deg |
 | sw_s1 | 6926 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
-| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | STAGE1_TT | STAGE1_SS | STAGE1_FF |
+| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | +0.006 % | +0.052 % | -0.016 % |
 
 The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
 dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
@@ -246,7 +248,9 @@ switch networks, summed from their netlists.
 The project needs ngspice 45, xschem, Icarus Verilog, Yosys and the OpenROAD flow scripts in
 $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python with numpy, scipy, matplotlib, pytest and
 cocotb, Magic and netgen, and the `signoff` sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. SIGNOFF_SENTENCE
+from `signoff run` is signed off. In this landing the configurations of the drawn cells and of
+the core end `SIGNOFF PASS`, and signoff/siacor.toml ends `SIGNOFF OPEN`: every row and planted
+fault passes except the two summing-node rows listed in signoff/pending.
 
 | command | does |
 |---|---|
