@@ -190,7 +190,7 @@ The ramp bench converts the centres of codes round(255 i / 31), i = 0 to 31, one
 raises TEST in the middle of a frame while six more levels step unevenly. At every corner each
 of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames decode with
 no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
-codes. A run takes about 9 CPU-minutes at tt.
+codes. A run takes about 11 CPU-minutes at tt.
 
 ![32-step ramp at tt](doc/ramp_tt.png)
 
@@ -254,7 +254,7 @@ fault passes except the two summing-node rows listed in signoff/pending.
 
 | command | does |
 |---|---|
-| `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 9 CPU-minutes) |
+| `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 11 CPU-minutes) |
 | `make test` | builds the same, runs pytest, then `signoff run` on every configuration in signoff/ (the drawn cells and the core, then siacor), and fails when any of them fails |
 
 `bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
