@@ -78,13 +78,21 @@ while step < 7
 * run here. A start off its initial condition means that the operating point fell back to a
 * transient one, which drops them all. It is reported, and the first conversion at each level
 * must absorb it.
+  * each node by its own name
+  let start_read = vector(7) * 0 - 1e9
+  let start_read[0] = v(r1p)[0]
+  let start_read[1] = v(r1n)[0]
+  let start_read[2] = v(xs1.xota.cmc)[0]
+  let start_read[3] = v(xs1.sump)[0]
+  let start_read[4] = v(xs1.sumn)[0]
+  let start_read[5] = v(xs1.cinp)[0]
+  let start_read[6] = v(xs1.cinn)[0]
   let start_index = 0
   while start_index < length(start_values)
     let element = start_index + 1
     set node = $start_nodes[$&element]
     set name = $start_names[$&element]
-    let start = -1e9
-    let start = v($node)[0]
+    let start = start_read[start_index]
     if start < -1e8
       echo "error: no node $node to start from"
       quit 1

@@ -55,13 +55,32 @@ tran 1n $&tstop 0 5n
 set start_nodes = ( xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc )
 set start_names = ( xdut_xadc_r1p xdut_xadc_r1n xdut_xadc_r2p xdut_xadc_r2n xdut_xadc_r3p xdut_xadc_r3n xdut_xadc_r4p xdut_xadc_r4n xdut_xadc_r5p xdut_xadc_r5n xdut_xadc_r6p xdut_xadc_r6n xdut_xadc_xs1_xota_cmc xdut_xadc_xs2_xota_cmc xdut_xadc_xs3_xota_cmc xdut_xadc_xs4_xota_cmc xdut_xadc_xs5_xota_cmc xdut_xadc_xs6_xota_cmc )
 compose start_values values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.7 0.7 0.7 0.7 0.7 0.7
+* each node by its own name
+let start_read = vector(18) * 0 - 1e9
+let start_read[0] = v(xdut.xadc.r1p)[0]
+let start_read[1] = v(xdut.xadc.r1n)[0]
+let start_read[2] = v(xdut.xadc.r2p)[0]
+let start_read[3] = v(xdut.xadc.r2n)[0]
+let start_read[4] = v(xdut.xadc.r3p)[0]
+let start_read[5] = v(xdut.xadc.r3n)[0]
+let start_read[6] = v(xdut.xadc.r4p)[0]
+let start_read[7] = v(xdut.xadc.r4n)[0]
+let start_read[8] = v(xdut.xadc.r5p)[0]
+let start_read[9] = v(xdut.xadc.r5n)[0]
+let start_read[10] = v(xdut.xadc.r6p)[0]
+let start_read[11] = v(xdut.xadc.r6n)[0]
+let start_read[12] = v(xdut.xadc.xs1.xota_cmc)[0]
+let start_read[13] = v(xdut.xadc.xs2.xota.cmc)[0]
+let start_read[14] = v(xdut.xadc.xs3.xota.cmc)[0]
+let start_read[15] = v(xdut.xadc.xs4.xota.cmc)[0]
+let start_read[16] = v(xdut.xadc.xs5.xota.cmc)[0]
+let start_read[17] = v(xdut.xadc.xs6.xota.cmc)[0]
 let start_index = 0
 while start_index < length(start_values)
   let element = start_index + 1
   set node = $start_nodes[$&element]
   set name = $start_names[$&element]
-  let start = -1e9
-  let start = v($node)[0]
+  let start = start_read[start_index]
   if start < -1e8
     echo "error: no node $node to start from"
     quit 1

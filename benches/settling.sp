@@ -62,13 +62,31 @@ tran 0.1n $&tstop 0 0.5n
 set start_nodes = ( r1p r1n xs1.xota.cmc r2p r2n xs2.xota.cmc xs1.sump xs1.sumn xs1.cinp xs1.cinn r3p r3n xs3.xota.cmc xs3.sump xs3.sumn xs3.cinp xs3.cinn )
 set start_names = ( r1p r1n xs1_xota_cmc r2p r2n xs2_xota_cmc xs1_sump xs1_sumn xs1_cinp xs1_cinn r3p r3n xs3_xota_cmc xs3_sump xs3_sumn xs3_cinp xs3_cinn )
 compose start_values values 0.9 0.9 0.7 0.9 0.9 0.7 0.9 0.9 0.9 0.9 0.9 0.9 0.7 0.9 0.9 0.9 0.9
+* each node by its own name
+let start_read = vector(17) * 0 - 1e9
+let start_read[0] = v(r1p)[0]
+let start_read[1] = v(r1n)[0]
+let start_read[2] = v(xs1.xota.cmc)[0]
+let start_read[3] = v(r2p)[0]
+let start_read[4] = v(r2n)[0]
+let start_read[5] = v(xs2.xota.cmc)[0]
+let start_read[6] = v(xs1.sump)[0]
+let start_read[7] = v(xs1.sumn)[0]
+let start_read[8] = v(xs1.cinp)[0]
+let start_read[9] = v(xs1.cinn)[0]
+let start_read[10] = v(r3p)[0]
+let start_read[11] = v(r3n)[0]
+let start_read[12] = v(xs3.xota.cmc)[0]
+let start_read[13] = v(xs3.sump)[0]
+let start_read[14] = v(xs3.sumn)[0]
+let start_read[15] = v(xs3.cinp)[0]
+let start_read[16] = v(xs3.cinn)[0]
 let start_index = 0
 while start_index < length(start_values)
   let element = start_index + 1
   set node = $start_nodes[$&element]
   set name = $start_names[$&element]
-  let start = -1e9
-  let start = v($node)[0]
+  let start = start_read[start_index]
   if start < -1e8
     echo "error: no node $node to start from"
     quit 1
