@@ -93,5 +93,8 @@ test: all
 
 include flow/gates.mk
 
+# records too long for CI, and the datasheet's plots
+include $(wildcard records/*.mk)
+
 clean:
 	rm -rf build
