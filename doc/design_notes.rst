@@ -477,6 +477,24 @@ Summing-node rules on the drawn core, first attempt
    attempts are the array's bus order under its top-plate columns, then wider spacing of the
    top-plate columns and the summing-node channel tracks.
 
+Summing-node rules on the drawn core, second attempt
+   The remaining wiring gain error was not in the array, as the first attempt had read it, but
+   in the switch strip and the core's channel: cap_s1 alone couples each summing node equally to
+   the other side's Cs and Cf bottom plates (0.72 and 0.73 fF), while in sw_s1 the sump riser of
+   the top-plate switch ran 1.5 um from the fn_bot riser of the Cf flip switch (0.56 fF) and near
+   outn (0.19 fF). The strip now keeps 4 um between the flip switches and the top-plate switch
+   (the strip grows 0.75 um), the array's top-plate bars keep a free track between the SUMP and
+   SUMN pairs, the channel slots are packed at the edges so that the middle gap between the two
+   pairs is 1.8 um instead of 0.8 um, and VCM runs between SUMP and SUMN in both of the core's
+   channels. The wiring gain error fell from +0.0419 to +0.0105 %, now met, and the stage1_gain
+   bench at tt moved from +0.006 to -0.028 % with it. SUMP to SUMN fell from 23.9 to 15.2 fF, so
+   the feedback factor rose only from 0.4236 to 0.4277: each summing node still carries 41 fF to
+   VSS (22 fF of it from the array's top-plate tracks and bars, 11 fF from the OTA's input
+   wiring), 17 to 19 fF to VCM (mostly the top-plate switch's own wiring) and 75.5 fF of OTA
+   input gates and switch junctions. Even with no wiring at all beyond each plate's own fringe
+   the core would reach only 0.467, so the row needs the wiring per summing node, SUMP to SUMN
+   counted twice, below 42 fF against about 100 fF now.
+
 Stage 1's summing-node parasitic in the model
    The model took the summing-node parasitic of every stage as 8 % of Cs + Cf. The extraction of
    the core gives 18 % for stage 1 (feedback factor 0.4236), which the model now reads from the

@@ -19,8 +19,10 @@ set pitch_x [expr {$unit_w + $gap_x}]
 set pitch_y [expr {$unit_h + $channel}]
 set array_w [expr {6 * $unit_w + 5 * $gap_x}]
 
-# top-plate bars at the right edge, each side's pair side by side to keep SUMP to SUMN coupling low
+# top-plate bars at the right edge, each side's pair side by side and the two pairs a track
+# apart, since SUMP to SUMN coupling counts twice in the feedback factor
 set bar_order {sp fp sn fn}
+array set bar_offset {sp 0.0 fp 1.6 sn 4.4 fn 6.0}
 set bus_order {sp fp sn fn}
 set ports {sp_top sp_bot fp_top fp_bot sn_top sn_bot fn_top fn_bot vss}
 
@@ -38,10 +40,11 @@ proc pin {name layer x1 y1 x2 y2} {
 proc unit_x {column} { expr {$column * $::pitch_x} }
 proc unit_y {row} { expr {(5 - $row) * $::pitch_y} }
 
-# channel below row n, and one of its four track slots
+# channel below row n, and one of its four track slots; each channel holds two tracks of each
+# summing node, so the middle gap between the pairs is made wide
 proc channel_y {row} { expr {[unit_y [expr {$row + 1}]] + $::unit_h} }
-proc slot_y {row slot} { expr {[channel_y $row] + 0.8 + 1.2 * $slot} }
-proc bar_x {net} { expr {$::array_w + 1.0 + 1.6 * [lsearch $::bar_order $net]} }
+proc slot_y {row slot} { expr {[channel_y $row] + [lindex {0.5 1.5 3.7 4.7} $slot]} }
+proc bar_x {net} { expr {$::array_w + 1.0 + $::bar_offset($net)} }
 proc bus_y {net} { expr {-2.0 - 1.6 * [lsearch $::bus_order $net]} }
 
 load cap_s1

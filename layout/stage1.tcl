@@ -79,7 +79,7 @@ proc place {leaf inst x y orient} {
         comp   {-6.465 -5.6 6.465 16.105}
         cap_s1 {-2.205 -8.805 72.21 78.81}
         ota_s1 {-64.16 0 64.16 145.705}
-        sw_s1  {0 0 157.04 44.1}
+        sw_s1  {0 0 157.79 44.1}
     }
     lassign $bbox($leaf) x1 y1 x2 y2
     switch $orient {
@@ -127,32 +127,17 @@ foreach {net x bar} {sp_bot 73.2 -1.6 fp_bot 75.0 -3.2 sn_bot 84.39 -4.8 fn_bot 
 }
 
 # summing nodes and outputs: vertical channel tracks, then the horizontal channel to the strip
-# A grounded track separates the summing nodes from the outputs, since 0.2 fF from a summing node
-# to an output already costs 0.04 % of gain.
-set vx(sump) 113.5
-set vx(sumn) 114.5
-set vx(shield) 115.5
-set vx(outp) 116.5
-set vx(outn) 117.5
-set vx(vcm) 118.5
-set vx(ps) 119.5
-set vx(pa) 120.5
-set vx(psb) 121.5
-set vx(pab) 122.5
-set vx(ib) 123.5
-set my(sump) 45.5
-set my(sumn) 46.5
-set my(shield) 47.5
-set my(outp) 48.5
-set my(outn) 49.5
-set my(vcm) 50.5
-set my(ps) 51.5
-set my(pa) 52.5
-set my(psb) 53.5
-set my(pab) 54.5
+# VCM runs between the two summing nodes, because their mutual coupling counts twice in the
+# feedback factor and VCM's once. A grounded track separates them from the outputs, since 0.2 fF
+# from a summing node to an output already costs 0.04 % of gain.
+set order {sump vcm sumn shield outp outn ps pa psb pab ib}
+foreach net $order {
+    set vx($net) [expr {113.5 + [lsearch $order $net]}]
+    set my($net) [expr {45.5 + [lsearch $order $net]}]
+}
 
 # ports of the strip's top edge and of the OTA's left edge, by net
-array set strip_top {sump 141.285 sumn 151.855 outp 131.325 outn 132.965}
+array set strip_top {sump 143.285 sumn 153.855 outp 131.325 outn 132.965}
 array set ota_left {inp 31.04 inn 32.04 outp 95.99 outn 97.49 vcm 9.85 ib 56.78 ps 12.34 psb 20.27 pa 12.84 pab 20.77}
 set ota_edge [expr {$ota_x - 64.16}]
 set ota_net {sump inn sumn inp outp outp outn outn vcm vcm ps ps pa pa psb psb pab pab ib ib}
@@ -160,7 +145,7 @@ set ota_net {sump inn sumn inp outp outp outn outn vcm vcm ps ps pa pa psb psb p
 # array top plates to the summing-node tracks
 set jump(sump) [expr {$cap_y + 39.0}]
 set jump(sumn) [expr {$cap_y + 41.0}]
-foreach {net plates} {sump {65.12 66.72} sumn {68.32 69.92}} {
+foreach {net plates} {sump {65.12 66.72} sumn {69.52 71.12}} {
     set x0 [expr {$cap_x + [lindex $plates 0]}]
     hwire metal2 $jump($net) $x0 $vx($net)
     foreach plate $plates { via2 [expr {$cap_x + $plate}] $jump($net) }
@@ -210,8 +195,8 @@ foreach {net port} {resp outp resn outn} {
 terminal ib metal3 [expr {$vx(ib) - 0.2}] [expr {$top - 1.0}] [expr {$vx(ib) + 0.2}] $top
 
 # the OTA's controls: under the strip, up its east end, then into the horizontal channel
-array set strip_bottom {vinp 39.65 vinn 67.85 vcm 153.69 vrefp 81.82 vrefn 73.4 cinp 23.0
-    h 88.19 l 93.3 b1 96.23 b0 101.34 ps 44.82 psb 71.2 pse 147.77 pseb 146.57 pa 123.89 pab 126.09}
+array set strip_bottom {vinp 39.65 vinn 67.85 vcm 155.69 vrefp 81.82 vrefn 73.4 cinp 23.0
+    h 88.19 l 93.3 b1 96.23 b0 101.34 ps 44.82 psb 71.2 pse 149.77 pseb 148.57 pa 123.89 pab 126.09}
 set ty(ps) -1.5
 set ty(psb) -2.5
 set ty(pa) -3.5

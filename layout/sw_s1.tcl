@@ -143,7 +143,7 @@ set plan {
     dev N MN8 nfet_01v8_lvt 5 1 2 bot fp_bot outp pa
     dev N MN7 nfet_01v8_lvt 4 1 1 bot outp outn ps
     dev N MN9 nfet_01v8_lvt 5 1 2 bot fn_bot outn pa m
-    space flip_reset 2.0
+    space flip_reset 4.0
     pspace reset_pad 2.36
     dev P MP5 pfet_01v8_lvt 15 4 1 top sump vcm pseb
     dev N MN5 nfet_01v8_lvt 5 1 4 bot sump vcm pse
@@ -151,7 +151,7 @@ set plan {
     dev P MP6 pfet_01v8_lvt 15 4 1 top sumn vcm pseb m
     dev N MN6 nfet_01v8_lvt 5 1 4 bot sumn vcm pse m
     nspace vcm_port
-    pspace reset_tail 4.36
+    pspace reset_tail 2.36
     sync
 }
 
