@@ -495,6 +495,26 @@ Summing-node rules on the drawn core, second attempt
    the core would reach only 0.467, so the row needs the wiring per summing node, SUMP to SUMN
    counted twice, below 42 fF against about 100 fF now.
 
+Summing-node feedback factor, third attempt
+   The top-plate switch's PMOS was cut from 60 to 30 um (three 10 um fingers in the strip), which
+   takes 13.5 fF of junction and 4 fF of wiring to VCM off each summing node. The feedback factor
+   rose from 0.4277 to 0.4348, still short of 0.45, while the sampling time constant into
+   cap_s1's load (sw_s1's sw_tau row) grew from 0.625 to 0.811 ns at ss_cold against 1 ns, and
+   the aperture bench at ss_cold put the stage-1 comparators 0.458 ns behind the MDAC against
+   0.5 ns (0.281 ns before), because the replica path is matched to the larger switch. The
+   settling bench at ss_hot gave 26.6 ns. The change was not kept: it spends most of the margin
+   of two rows and still misses this one. Halving the NMOS as well would reach about 0.437 by the
+   same count.
+
+   The three attempts and the count above show the row out of reach with this array and OTA.
+   With Cs and Cf at 505 fF, the plates' own fringe (25 fF each) and 75.5 fF of OTA input gates
+   and switch junctions, the feedback factor is 0.45 only if each summing node carries less than
+   42 fF of wiring, the SUMP to SUMN coupling counted twice. The array's top-plate tracks and bars
+   alone put 22 fF on VSS and 14.5 fF across, which is 51 fF. The row stands in signoff/pending
+   with the kept design's 0.4277. The OTA's own rows are held at a feedback factor of 0.45, so a
+   lower one only lowers its loop gain; its effect on the stage-1 gain error is in the stage1
+   bench, which simulates the core's extraction.
+
 Stage 1's summing-node parasitic in the model
    The model took the summing-node parasitic of every stage as 8 % of Cs + Cf. The extraction of
    the core gives 18 % for stage 1 (feedback factor 0.4236), which the model now reads from the
