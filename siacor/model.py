@@ -164,6 +164,11 @@ def dnl(codes, codes_count=CODES):
     return counts / counts.mean() - 1
 
 
+def inl(nonlinearity):
+    """INL at every transition from the inner codes' DNL, zero at both ends of the ramp."""
+    return np.concatenate(([0.0], np.cumsum(nonlinearity)))
+
+
 def worst(values):
     """The value of largest magnitude."""
     values = np.asarray(values, dtype=float)
@@ -396,6 +401,7 @@ def main(argv=None):
     print(f"sndr_static_db = {ideal_sndr:.2f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"dnl_max_lsb = {abs(worst(nonlinearity)):.3f}")
+    print(f"inl_max_lsb = {abs(worst(inl(nonlinearity))):.3f}")
     print(f"residue_error_mv = {abs(worst(errors)):.3f}")
     return 0
 

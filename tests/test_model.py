@@ -108,6 +108,24 @@ def test_dnl_of_an_ideal_ramp_is_zero_and_a_wide_code_shows():
     assert wide[100] == pytest.approx(-1, abs=0.02)
 
 
+def test_inl_is_the_running_sum_of_dnl():
+    ramp = np.linspace(-0.8, 0.8, 2 ** 16, endpoint=False)
+    codes = ideal_quantizer(ramp)
+    assert np.max(np.abs(model.inl(model.dnl(codes)))) < 0.01
+
+    # code 100 takes all of code 101's width: the transition between them is 1 LSB late
+    codes[codes == 101] = 100
+    bent = model.inl(model.dnl(codes))
+    assert bent[100] == pytest.approx(1, abs=0.02)
+    assert bent[99] == pytest.approx(0, abs=0.02)
+    assert bent[101] == pytest.approx(0, abs=0.02)
+
+    # codes bowed 2 LSB high in the middle: those transitions come 2 LSB early
+    lsb = 2 * model.FULL_SCALE / model.CODES
+    bowed = ideal_quantizer(ramp + 2 * lsb * (1 - (ramp / 0.8) ** 2))
+    assert model.worst(model.inl(model.dnl(bowed))) == pytest.approx(-2, abs=0.1)
+
+
 @pytest.mark.parametrize("values", [[0.1, -0.4, 0.2], [0.2, -0.4, 0.1], [-0.4, 0.2, 0.1]])
 def test_worst_is_found_in_any_order(values):
     assert model.worst(values) == -0.4
