@@ -25,8 +25,8 @@ rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 rtest test 0 50
 
-* reset clears every flop from the start and is released before the second rising edge, so
-* dout carries codes from 600 ns
+* reset clears every flop from the start and is released before the second rising edge; its two
+* synchroniser flops and the pipeline put codes on dout from 700 ns
 vrst rst_s 0 pwl(0 0 20n 0 20.5n {vddd})
 rrst rst_s rst_n 50
 
@@ -52,7 +52,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 
 * the operating point with the gates in place needs gmin stepping that costs as much as the whole
 * transient, so the run starts from uic with reset low; the stage outputs start at vcm and each cmc
-* near its settled level, and the analog side has settled long before the window at 0.6 us
+* near its settled level, and the analog side has settled long before the window at 0.7 us
 * stage 1 is simulated as the drawn core's flat extraction, which names the OTA's node xota_cmc
 .ic v(xdut.xadc.r1p)=0.9 v(xdut.xadc.r1n)=0.9 v(xdut.xadc.r2p)=0.9 v(xdut.xadc.r2n)=0.9
 + v(xdut.xadc.r3p)=0.9 v(xdut.xadc.r3n)=0.9 v(xdut.xadc.r4p)=0.9 v(xdut.xadc.r4n)=0.9
@@ -65,7 +65,7 @@ save vdda#branch vddd#branch dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 save xdut.xadc.r1p xdut.xadc.r1n xdut.xadc.r2p xdut.xadc.r2n xdut.xadc.r3p xdut.xadc.r3n xdut.xadc.r4p xdut.xadc.r4n xdut.xadc.r5p xdut.xadc.r5n xdut.xadc.r6p xdut.xadc.r6n xdut.xadc.xs1.xota_cmc xdut.xadc.xs2.xota.cmc xdut.xadc.xs3.xota.cmc xdut.xadc.xs4.xota.cmc xdut.xadc.xs5.xota.cmc xdut.xadc.xs6.xota.cmc
 
 * the step is capped at 4 ns rather than at the 1 ns print step, since the figure is an average
-tran 1n 1u 0 4n uic
+tran 1n 1.1u 0 4n uic
 
 * every initial condition read back at time zero
 * A name that no longer reaches its node is ignored by ngspice without a word, so it stops the run
@@ -119,14 +119,14 @@ let qa = -1
 let qd = -1
 let ia = -vdda#branch
 let id = -vddd#branch
-meas tran qa integ ia from=0.6u to=1u > /dev/null
-meas tran qd integ id from=0.6u to=1u > /dev/null
+meas tran qa integ ia from=0.7u to=1.1u > /dev/null
+meas tran qd integ id from=0.7u to=1.1u > /dev/null
 
 * dout at mid-period after four rising edges, each bit a valid level
 let changes = 0
 let invalid = 0
 let previous = -1
-foreach instant 650n 750n 850n 950n
+foreach instant 750n 850n 950n 1050n
   let code = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7

@@ -176,6 +176,19 @@ Stage-1 gain error at a looser tolerance
    A relative tolerance of 1e-3 moved the stage-1 gain error by 0.012 %, more than a tenth of its
    margin at ff_hot, so the stage1 bench keeps 1e-4 while the comparator bench runs at 1e-3.
 
+Reset released through one flop
+   RST_N reached the logic through one flop, so a release close to a CLK rising edge could leave
+   that flop metastable while it drove the asynchronous clear of every other flop. RST_N now
+   passes through two flops (armed, then run), both cleared by RST_N directly, and only run
+   clears the rest, so a reset still takes effect at once and its release reaches the logic one
+   period later than before. The first code after a release appears six periods after the first
+   rising edge that samples RST_N high. The logic bench releases RST_N at eight phases of CLK,
+   four of them within 2 ns of a rising edge, and checks the zeros and every code that follows
+   against the correction model; against the one-flop logic the same case found 333 wrong words
+   and 200 unknown DOUT bits. The ramp stimulus now releases RST_N one period earlier
+   (RESET_EDGE 2), which keeps every frame edge where it was, and the power bench averages over
+   0.7 to 1.1 us, where DOUT carries codes.
+
 Stage switch networks
 ---------------------
 

@@ -225,3 +225,11 @@ yet says so, and its row stands in signoff/pending.
        0.20 % of 2 without mismatch
      - stage1_residue_gain_error in signoff/stage1.toml on the core's flat extraction
        (+0.006, +0.020 and -0.016 % at tt, ss_cold and ff_hot); the summed wiring figure of R26
+   * - R31
+     - RST_N released through one flop: a release within the flop's aperture of a CLK rising
+       edge leaves it metastable while it drives the asynchronous clear of every other flop
+     - medium
+     - two synchroniser flops, both cleared by RST_N; only the second releases the other flops
+     - logic_bench: the release_phases case releases RST_N at eight phases of CLK, four within
+       2 ns of a rising edge, and checks the zeros and every code after each; logic_reset still
+       fails on any unknown DOUT bit

@@ -17,12 +17,20 @@ module siacor_logic (
     output logic [7:0] dout
 );
 
-    // reset asserts at once and releases on a rising edge
+    // reset synchroniser
+    // armed can go metastable when RST_N rises close to an edge, so run takes it a period later and
+    // releases the other flops. RST_N low still clears every flop at once through run.
+    logic armed;
     logic run;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) run <= 1'b0;
-        else        run <= 1'b1;
+        if (!rst_n) begin
+            armed <= 1'b0;
+            run   <= 1'b0;
+        end else begin
+            armed <= 1'b1;
+            run   <= armed;
+        end
 
     // odd stages, index 0 newest
     logic [2:0][1:0] stage1;
@@ -86,7 +94,7 @@ module siacor_logic (
                     + 10'(aligned[1:0]);
     assign code = (code_sum > 10'd255) ? 8'd255 : code_sum[7:0];
 
-    // aligned first holds a whole sample on the fourth rising edge after release
+    // aligned first holds a whole sample on the fourth rising edge after run rises
     logic [2:0] fill;
     logic       full;
 

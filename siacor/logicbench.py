@@ -17,7 +17,7 @@ CASES_MODULE = "logic_cases"
 RESET_MODULE = "reset_cases"
 CASES_FILE = "logic_results.json"
 RESET_FILE = "reset_results.json"
-CASES = ["random_codes", "ideal_codes", "bubbles", "early_bits", "test_frames", "mid_reset"]
+CASES = ["random_codes", "ideal_codes", "bubbles", "early_bits", "test_frames", "mid_reset", "release_phases"]
 RESET_CASES = ["power_up"]
 
 FULL_SCALE = 0.8
@@ -38,6 +38,9 @@ READ_DELAY = 25
 
 # a sample's code leaves on the fourth rising edge after its stage 1 is captured
 LATENCY = 4
+
+# flops between RST_N and the rest of the logic
+SYNCHRONISER_STAGES = 2
 
 
 class ResultsError(Exception):
@@ -100,7 +103,7 @@ class Scenario:
     """What a case drives: a sample per falling edge, TEST per rising edge and RST_N low intervals (ns).
 
     samples[m] is sampled on the falling edge at 100 m ns. test[n] is the level that the rising
-    edge n sees. A reset interval starts anywhere and ends just after a rising edge. With
+    edge n sees. A reset interval starts anywhere and ends at any instant but a rising edge. With
     unknown_in_reset, every input is unknown while RST_N is low, and so is every sample taken
     before the logic runs again.
     """
@@ -110,6 +113,14 @@ class Scenario:
     resets: list = field(default_factory=list)
     unknown_in_reset: bool = False
     bit_delay: int = BIT_DELAY
+
+    def __post_init__(self):
+        # a release on the edge itself is a race that the simulator settles by event order
+        for low, high in self.resets:
+            if high <= low:
+                raise ValueError(f"reset interval ({low}, {high}) ns ends before it starts")
+            if (high - HALF) % PERIOD == 0:
+                raise ValueError(f"RST_N rises at {high} ns, on a rising edge of CLK")
 
     @property
     def edges(self):
@@ -128,8 +139,19 @@ class Scenario:
         return any(low <= end and high >= start for low, high in self.resets)
 
     def running(self, edge):
-        """The logic updates on this rising edge: RST_N high since the rising edge before."""
-        return edge > 0 and not self.reset_low(rising(edge - 1), rising(edge))
+        """The logic updates on this rising edge: RST_N high through the synchroniser's edges before it."""
+        if edge < SYNCHRONISER_STAGES:
+            return False
+        return not self.reset_low(rising(edge - SYNCHRONISER_STAGES), rising(edge))
+
+    def first_running(self, release):
+        """The first rising edge on which the logic updates after RST_N rises at that instant (ns)."""
+        edge = -(-(release - HALF) // PERIOD)
+        while not self.running(edge):
+            edge += 1
+            if edge >= self.edges:
+                return None
+        return edge
 
     def expected(self):
         """DOUT read at each rising edge plus READ_DELAY."""

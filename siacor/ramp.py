@@ -40,6 +40,10 @@ LATCH_WINDOW = 10e-9
 
 FRAME_BITS = 14
 
+# the logic's reset synchroniser: it first updates on the second rising edge after the one that
+# samples RST_N high
+SYNCHRONISER_STAGES = 2
+
 
 class Capture:
     """A ramp run's waveforms, read as logic levels and voltages at given instants."""
@@ -108,7 +112,7 @@ def code_errors(capture, codes=stimulus.RAMP_CODES, first=stimulus.RAMP_FIRST):
 
 def expected_frames(timing, reset_edge=stimulus.RESET_EDGE, end=None):
     """Rising edges that start a frame, from the first boundary after TEST rises to the end of the run."""
-    edge = reset_edge + 1
+    edge = reset_edge + SYNCHRONISER_STAGES
     while edge * PERIOD <= timing["test_rise"]:
         edge += 2
     edges = []

@@ -20,7 +20,7 @@ WARMUP_CYCLES = 2
 # ramp: CLK rises at every multiple of the period, and conversion n is sampled as CLK falls in cycle n
 FULL_SCALE = 0.8
 RAMP_CODES = [round(255 * i / 31) for i in range(32)]
-RESET_EDGE = 3
+RESET_EDGE = 2
 RAMP_FIRST = 4
 
 # each TEST level is held for two conversions, so a frame carries it whichever conversion it takes.

@@ -6,13 +6,13 @@ import random
 import cocotb
 
 from logicdrive import Player
-from siacor.logicbench import (LATENCY, SEED, Sample, Scenario, code_centre, count_failures, encode,
+from siacor.logicbench import (LATENCY, PERIOD, SEED, Sample, Scenario, code_centre, count_failures, encode,
                                quantize, rising, write_results)
 
 PAIRS = [(0, 0), (0, 1), (1, 0)]
 
-# RST_N released just after rising edge 2, so the logic runs from edge 4
-START_RESET = (0, rising(2) + 2)
+# RST_N released just after rising edge 1, so the logic runs from edge 4
+START_RESET = (0, rising(1) + 2)
 SHOWN = 8
 
 
@@ -117,7 +117,7 @@ async def test_frames(dut):
         (48, 1),            # held through the reset
         (71, 0), (76, 1), (86, 0), (93, 1), (95, 0),
     ]
-    resets = [START_RESET, (rising(55) + 60, rising(63) + 2)]
+    resets = [START_RESET, (rising(55) + 60, rising(62) + 2)]
     scenario = Scenario(samples, test_levels(edges, changes), resets)
 
     starts = scenario.frame_edges()
@@ -139,3 +139,61 @@ async def mid_reset(dut):
     changes = [(80, 1), (91, 0)]
     scenario = Scenario(samples, test_levels(edges_for(samples), changes), resets)
     await check(dut, "mid_reset", scenario)
+
+
+# RST_N rises this long after a rising edge of CLK, four of them within 2 ns of the edge
+RELEASE_PHASES = [-2, -1, 1, 2, 24, 49, 51, 76]
+SEGMENT = 16
+
+
+def release_resets(phases, segment):
+    """RST_N low from the low phase after edge n + segment - 2 until edge n + segment plus the phase."""
+    resets, low = [], 0
+    for number, phase in enumerate(phases):
+        edge = segment * number + 2
+        resets.append((low, rising(edge) + phase))
+        low = rising(edge + segment - 2) + 60
+    return resets
+
+
+@cocotb.test()
+async def release_phases(dut):
+    results = os.environ["SIACOR_LOGIC_RESULTS"]
+    write_results(results, "release_phases", 0, 0, completed=False)
+
+    # no sample codes 0, so a code shown early or late never passes for the zeros of a filling pipeline
+    rng = random.Random(SEED + 7)
+    samples = []
+    while len(samples) < SEGMENT * len(RELEASE_PHASES) + LATENCY:
+        sample = random_sample(rng)
+        if sample.code() != 0:
+            samples.append(sample)
+
+    resets = release_resets(RELEASE_PHASES, SEGMENT)
+    scenario = Scenario(samples, [0] * len(samples), resets, unknown_in_reset=True)
+
+    player = Player(dut, scenario, watch=True)
+    observed = await player.play()
+    expected = scenario.expected()
+    failures = count_failures(expected, observed) + player.unknown
+
+    # each release on its own: zeros until the first whole sample, then every code
+    ends = [low for low, _ in resets[1:]] + [rising(len(expected))]
+    for (low, release), end, phase in zip(resets, ends, RELEASE_PHASES):
+        first = scenario.first_running(release)
+        shown = first + LATENCY
+        last = max(edge for edge in range(len(expected)) if rising(edge) < end)
+        early = sum(got != 0 for got in observed[low // PERIOD:shown])
+        wrong = sum(got != want for want, got in zip(expected[shown:last + 1], observed[shown:last + 1]))
+        sampled = -(-(release - rising(0)) // PERIOD)
+        dut._log.info("release_phases: RST_N rises %+d ns from an edge, edge %d samples it, logic runs from "
+                      "edge %d, edge %d shows %s (model %d), %d words not 0 before it, %d of %d codes wrong",
+                      phase, sampled, first, shown, observed[shown], expected[shown], early, wrong,
+                      last + 1 - shown)
+    dut._log.info("release_phases: %d unknown DOUT bits in %d looks", player.unknown, player.looks)
+
+    write_results(results, "release_phases", failures, len(expected) + player.looks, completed=True)
+    wrong = [(edge, want, got) for edge, (want, got) in enumerate(zip(expected, observed)) if want != got]
+    for edge, want, got in wrong[:SHOWN]:
+        dut._log.error("release_phases: edge %d expected %s, DOUT %s", edge, want, got)
+    assert failures == 0, f"release_phases: {failures} words wrong or bits unknown"

@@ -5,7 +5,7 @@ import pytest
 from siacor import logicbench
 from siacor.logicbench import ResultsError, Sample, Scenario, count_failures, quantize, read_results, rising
 
-RELEASE = (0, rising(2) + 2)
+RELEASE = (0, rising(1) + 2)
 FIRST_RUNNING = 4
 
 
@@ -79,8 +79,27 @@ def test_reset_clears_at_once():
     resets = [RELEASE, (rising(20) + 10, rising(22) + 2)]
     words = Scenario(samples, [0] * 40, resets).expected()
     assert words[19] == 40 + 19 - logicbench.LATENCY
-    assert words[20:28] == [0] * 8
-    assert words[28] == 40 + 28 - logicbench.LATENCY
+    assert words[20:29] == [0] * 9
+    assert words[29] == 40 + 29 - logicbench.LATENCY
+
+
+# RST_N rising this many ns from rising edge 10, and the first edge on which the logic updates
+@pytest.mark.parametrize("phase, first", [(-2, 12), (-1, 12), (1, 13), (2, 13),
+                                          (24, 13), (49, 13), (51, 13), (76, 13)])
+def test_two_edges_pass_before_the_logic_runs(phase, first):
+    samples = [sample_of(code) for code in range(100, 130)]
+    scenario = Scenario(samples, [0] * 30, [(0, rising(10) + phase)])
+    assert scenario.first_running(rising(10) + phase) == first
+    words = scenario.expected()
+    assert words[:first + logicbench.LATENCY] == [0] * (first + logicbench.LATENCY)
+    assert words[first + logicbench.LATENCY] == 100 + first
+
+
+def test_release_on_an_edge_is_refused():
+    with pytest.raises(ValueError, match="rising edge"):
+        Scenario([sample_of(1)] * 20, [0] * 20, [(0, rising(3))])
+    with pytest.raises(ValueError, match="before it starts"):
+        Scenario([sample_of(1)] * 20, [0] * 20, [(rising(3) + 5, rising(3) + 2)])
 
 
 def test_unknown_samples_before_release():

@@ -275,7 +275,7 @@ comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, 
 | VCM | in | 0.9 V common mode |
 | IBIAS | in | 10 uA sunk by the macro |
 | CLK | in | 10 MHz, 50 % duty, VDDD levels |
-| RST_N | in | logic reset: asserts at once, releases on a CLK rising edge |
+| RST_N | in | logic reset: clears every flop at once when low; its release passes two synchroniser flops on CLK, so the first code follows the seventh rising edge that sees RST_N high |
 | TEST | in | 1 puts the raw stage codes on DOUT instead of the corrected code |
 | DOUT[7:0] | out | offset-binary code, or TEST frames; changes just after CLK rises |
 
