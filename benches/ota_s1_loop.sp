@@ -162,6 +162,10 @@ end
 let fcm = fc / 1e6
 let topf = ctopv * 1e15
 let cmcmv = cmc * 1000
+* the last pass's loop gain, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tm tp
 echo "phase_margin_deg = $&pm"
 echo "crossover_mhz = $&fcm"
 echo "beta = $&bc"
