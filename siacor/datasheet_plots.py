@@ -120,10 +120,9 @@ def spectrum_plot(codes, sndr, out, label):
 
 
 def linearity(ramp_codes):
-    """DNL and INL of the inner codes from a ramp's histogram."""
+    """DNL of the inner codes and INL at their transitions, from a ramp's histogram."""
     dnl = model.dnl(ramp_codes)
-    inl = np.cumsum(dnl)
-    return dnl, inl - np.linspace(inl[0], inl[-1], inl.size)
+    return dnl, model.inl(dnl)
 
 
 def linearity_plot(ramp_codes, out, label):
@@ -133,7 +132,8 @@ def linearity_plot(ramp_codes, out, label):
     top.plot(codes, dnl, linewidth=0.8)
     top.set_ylabel("DNL (LSB)")
     top.set_title(f"DNL max {np.max(np.abs(dnl)):.3f} LSB, INL max {np.max(np.abs(inl)):.3f} LSB")
-    bottom.plot(codes, inl, linewidth=0.8)
+    # INL at each transition, from the bottom of code 1 to the top of code 254
+    bottom.plot(np.arange(inl.size) + 0.5, inl, linewidth=0.8)
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
     for axes in (top, bottom):

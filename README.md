@@ -17,6 +17,10 @@ to 1.89 V over -40 to 105 C.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives the pins, timing, TEST frames, electrical characteristics
+over the corners with the run and source of each figure, the bench conditions, the main curves
+and what was not run.
+
 The stage-1 core is drawn in Magic: its four leaves, the comparator (comp), the capacitor array
 (cap_s1), the OTA (ota_s1) and the switch network (sw_s1), and the core (stage1) that places and
 wires them with two comparators, supply rings and a substrate tap ring. Each passes DRC and LVS on
@@ -56,8 +60,8 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | stage-1 core extracted | ramp |
 | stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
-| summing_wiring_gain_error (own row, stage-1 gain error from the core's wiring) | +-0.04 % | +0.0419 %, not met | | stage-1 core extraction | sumnode |
-| summing_feedback_factor (own row) | >= 0.45 | 0.4236, not met | | stage-1 core extraction | sumnode |
+| summing_wiring_gain_error (own row, stage-1 gain error from the core's wiring) | +-0.04 % | +0.0105 % | | stage-1 core extraction | sumnode |
+| summing_feedback_factor (own row) | >= 0.45 | 0.4277, not met, out of reach after three attempts | | stage-1 core extraction | sumnode |
 | summing_vss_balance (own row, SUMP against SUMN to VSS) | <= 3 fF | 2.20 fF | | stage-1 core extraction | sumnode |
 | summing_input_coupling (own row, VINP or VINN to a summing node) | <= 0.2 fF | 0 fF | | stage-1 core extraction | sumnode |
 | untied_substrate (own row, in the core's extraction) | 0 | 0 | | stage-1 core extraction | sumnode |
@@ -85,9 +89,11 @@ since each drawn cell hands them to its devices in its own order (the low compar
 
 Not met, and listed in signoff/pending:
 
-- summing_wiring_gain_error, +0.0419 % against 0.04 %, and summing_feedback_factor, 0.4236
-  against 0.45, on the core's extraction. The leaves alone already give +0.0404 % and 0.430, so
-  the fix lies mostly in the array's top-plate and bus layout (doc/design_notes.rst).
+- summing_feedback_factor, 0.4277 against 0.45 on the core's extraction. Three layout attempts
+  (doc/design_notes.rst) show it out of reach with this array and OTA: with the OTA's input gates,
+  the switch junctions and the plates' own fringe, 0.45 leaves less than 42 fF of wiring per
+  summing node, and the array's top-plate tracks alone carry 51 fF. The OTA's stability rows
+  are held at 0.45, and the stage-1 gain error and settling rows simulate the extraction.
 
 The whole `.ci/run` of this landing on a fresh clone took 30.0 minutes of wall time and 192
 CPU-minutes on 8 cores, within the plan's 30 minutes and 200 CPU-minutes, with nothing to spare
