@@ -188,7 +188,8 @@ high) and ff_hot (ff, 1.89 V, 105 C, low). Typical is the tt figure. A worst-cas
 the bound that a limit holds. Each figure names its bench and its source: the model, or
 transistors with the stage-1 core simulated as its drawn layout's flat extraction and every
 other block as its schematic with kit junction areas and estimated wire loads. The table is
-written by ``python3 -m siacor.datasheet_table`` from the run that it names.
+written by ``make datasheet_table`` (``python3 -m siacor.datasheet_table``) from the whole sign-off
+run that it names.
 
 .. include:: datasheet_table.rst
 

@@ -48,3 +48,11 @@ DATASHEET_RUNS := model ramp settling ota_s1_loop
 datasheet: all $(patsubst %,$(DATASHEET)/%/spec/table.md,$(DATASHEET_RUNS)) $(DATASHEET)/layout_stage1.png
 	$(PYTHON) -m siacor.datasheet_plots --runs $(DATASHEET) --commit $(COMMIT) --out doc/plots \
 		--loop-corner $(LOOP_CORNER) --settling-corner $(SETTLING_CORNER)
+
+# the electrical table from a whole sign-off run of signoff/siacor.toml (make test leaves one)
+SIGNOFF_RUN ?= build/signoff/siacor
+SIGNOFF_LABEL ?= signoff run signoff/siacor.toml of commit $(COMMIT) ($(SIGNOFF_RUN))
+
+.PHONY: datasheet_table
+datasheet_table:
+	$(PYTHON) -m siacor.datasheet_table $(SIGNOFF_RUN) --label "$(SIGNOFF_LABEL)" --out doc/datasheet_table.rst
