@@ -157,18 +157,17 @@ this landing, on the extraction.
 
 | figure | tt | run |
 |---|---|---|
-| gain error, D = 0 / +1 / -1 regions | +0.003 / +0.011 / +0.017 % | stage1, no mismatch |
-| DAC gain from the D = +-1 pairs | 1.00037 | stage1, no mismatch |
-| settle time, worst of six steps | 24.6 ns | settling |
-| comparator thresholds (errors from +-0.2 V) | +2.5 / -3.5 mV | comparator, no mismatch, previous landing |
-| input gate on-resistance over 0.5 to 1.3 V | 56.6 to 76.5 ohm (swing 19.8 ohm) | sw_ron, schematic |
-| top-plate switch, sampling time constant | 101 ohm, 0.18 ns | sw_ron, schematic |
-| comparator path behind the MDAC, high / low threshold | 0.201 / 0.216 ns | aperture |
-| sampling time constant of the drawn switch strip | 0.454 ns | sw_tau |
+| gain error, D = 0 / +1 / -1 regions | -0.027 / -0.022 / -0.013 % | stage1, no mismatch |
+| DAC gain from the D = +-1 pairs | 0.99995 | stage1, no mismatch |
+| settle time, worst of six steps | 24.9 ns | settling |
+| comparator thresholds (errors from +-0.2 V) | +1.5 / -1.5 mV | comparator, no mismatch |
+| input gate on-resistance over 0.5 to 1.3 V | 51.2 to 72.2 ohm (swing 21.0 ohm) | sw_ron, schematic |
+| top-plate switch, sampling time constant | 96 ohm, 0.17 ns | sw_ron, schematic |
+| comparator path behind the MDAC, high / low threshold | 0.222 / 0.225 ns | aperture |
+| sampling time constant of the drawn switch strip | 0.454 ns | sw_tau, sw_s1 extracted |
 
-These figures come from the previous landing, where comp, cap_s1, ota_s1 and sw_s1 were
-extracted one by one, except where the run says schematic or an earlier landing; they have not
-been rerun on the drawn core. At ss_cold
+These figures come from `signoff sim` runs at tt on the layout of commit 55bc9c0, the one kept, with
+the stage-1 core extracted except where the run says schematic or sw_s1 extracted. At ss_cold
 the sw_ron bench gives a 118 ohm on-resistance swing and a 0.47 ns sampling time constant,
 against the plan's 150 ohm and 1 ns. The comparators see the input through a replica whose
 0.77 pF capacitors give it half again the MDAC's sampling time constant, so that its lag also
