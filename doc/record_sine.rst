@@ -41,7 +41,7 @@ figure beside it is drawn with the model's noise and mismatch seed, so it is one
 Runs
 ----
 
-Transistors, 9.7 minutes of wall time on one thread, folder build/records/sine/spec/sine/tt:
+Transistors, 8.9 minutes of wall time on one thread, folder build/records/sine/spec/sine/tt:
 
 .. code-block:: text
 
@@ -53,4 +53,4 @@ Model, folder build/records/model_tt/spec/model/tt, its converter built again fr
 
    signoff sim signoff/siacor.toml model --corner tt --out build/records/model_tt -j 1
 
-Both runs were made at commit 8bd88f5.
+Both runs were made at commit ff1ab39.
