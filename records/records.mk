@@ -13,6 +13,7 @@ RECORD_JOBS ?= 3
 # 300 fixed-seed samples a corner, about an hour of wall time each at -j 3
 comparator300: all
 	@mkdir -p $(RECORDS)/comparator300
+	git log -1 --format=%h > $(RECORDS)/comparator300/commit.txt
 	for corner in $(COMPARATOR_CORNERS); do \
 		start=$$(date +%s); \
 		signoff sim signoff/siacor.toml comparator --corner $$corner --samples 300 \
@@ -35,6 +36,7 @@ endef
 # every block's shortest bench once per crossing, CROSSING_JOBS runs at a time, one thread each
 crossings: all
 	@mkdir -p $(RECORDS)/crossings
+	git log -1 --format=%h > $(RECORDS)/crossings/commit.txt
 	for bench in $(CROSSING_BENCHES) $(CROSSING_EXTRA_BENCHES); do \
 		for corner in $(CROSSINGS); do echo "$$corner $$bench"; done; \
 	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(crossing_run)' run

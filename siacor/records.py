@@ -375,6 +375,18 @@ def list_table(header, lines, indent="   "):
     return out
 
 
+def run_commit(folder):
+    """The commit that a record's runs were made at, as its make rule wrote it into the folder."""
+    path = Path(folder) / "commit.txt"
+    try:
+        text = path.read_text().strip()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
+        raise RecordError(f"{path} holds no commit: {text!r}")
+    return text
+
+
 def commit(root):
     result = subprocess.run(["git", "-C", str(root), "log", "-1", "--format=%h"],
                             capture_output=True, text=True)
@@ -513,16 +525,16 @@ def crossings_section(root, folder, plan, revision):
 
 
 def write_doc(args):
-    revision = args.commit or commit(args.root)
     out = ["Records outside CI", "=" * 18, ""]
     out += [
         "These records are too long for CI and are run by hand before the corners count as closed.",
         "Each is rebuilt from its run folders by ``make records_doc``.",
         "",
     ]
-    out += comparator_section(args.root, args.comparator, args.corners, args.samples, revision)
+    out += comparator_section(args.root, args.comparator, args.corners, args.samples,
+                              args.commit or run_commit(args.comparator))
     plan = crossing_plan(args.crossing_corners, args.benches, args.extra_benches)
-    out += crossings_section(args.root, args.crossings, plan, revision)
+    out += crossings_section(args.root, args.crossings, plan, args.commit or run_commit(args.crossings))
     Path(args.out).write_text("\n".join(out).rstrip() + "\n")
 
 
@@ -550,7 +562,7 @@ def main(argv=None):
     doc.add_argument("--comparator", required=True)
     doc.add_argument("--crossings", required=True)
     doc.add_argument("--out", required=True)
-    doc.add_argument("--commit")
+    doc.add_argument("--commit", help="commit of both records' runs (default: each folder's commit.txt)")
     doc.add_argument("--samples", type=int, default=300)
     doc.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
 

@@ -210,6 +210,30 @@ def test_doc_names_a_missed_row_and_a_failed_run(tmp_path):
     assert "abc1234" in text and "+0.83" in text
 
 
+def test_doc_takes_each_record_s_own_commit(tmp_path, capsys):
+    comparator = tmp_path / "comparator300"
+    write_sample(comparator / "tt", "tt", 1, sample_log(1.5, -2.5))
+    crossings = tmp_path / "crossings"
+    run = crossings / "ff_cold" / "sw_tau" / "spec" / "sw_tau" / "ff_cold"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("tau_ns = 0.5\n")
+    (crossings / "times.txt").write_text("ff_cold sw_tau exit 0 seconds 7\n")
+    arguments = ["--root", str(ROOT), "doc", "--comparator", str(comparator), "--samples", "1", "--corners", "tt",
+                 "--crossings", str(crossings), "--crossing-corners", "ff_cold", "--benches", "sw_tau",
+                 "--out", str(tmp_path / "records.rst")]
+    assert records.main(arguments) == 1
+    assert "commit.txt" in capsys.readouterr().err
+    (comparator / "commit.txt").write_text("1234abc\n")
+    (crossings / "commit.txt").write_text("not a commit\n")
+    assert records.main(arguments) == 1
+    assert "holds no commit" in capsys.readouterr().err
+    (crossings / "commit.txt").write_text("fedcba9\n")
+    assert records.main(arguments) == 0
+    comparator_part, crossings_part = (tmp_path / "records.rst").read_text().split("Corner crossings")
+    assert "1234abc" in comparator_part and "fedcba9" not in comparator_part
+    assert "fedcba9" in crossings_part
+
+
 def test_rows_held_at_fewer_corners_are_marked():
     rows = {row.name: row for row in records.read_rows(ROOT)}
     assert rows["comparator_high_threshold"].every_corner()
