@@ -189,6 +189,18 @@ Reset released through one flop
    (RESET_EDGE 2), which keeps every frame edge where it was, and the power bench averages over
    0.7 to 1.1 us, where DOUT carries codes.
 
+Common-mode loop check at the fs_cold crossing
+   At the fs_cold crossing (fs, 1.71 V, -40 C, resistors and capacitors high), run once outside
+   CI (doc/records.rst), the ota bench's own check voided the figures of ota_s2 and ota_sq, both
+   schematic: their common-mode loop gain at 100 kHz read -227 and -114, where it must be above 1
+   and in phase. ota_s1 (extracted) gave 74.4 dB, 76.8 deg and 92.2 deg at the same corner, and
+   the start-up bench there held every variant's output common mode within 11.2 mV of VCM in its
+   clocked transient, so the clocked loop does settle. The operating point of that run needed
+   gmin stepping past a failed dynamic stage, and the loop is read from the ratio of the output
+   impedance with the CMFB node free and pinned, so a wrong free operating point would read as
+   this sign. The cause was not found in this landing and no circuit was changed; the case stays
+   listed in doc/records.rst.
+
 Stage switch networks
 ---------------------
 
