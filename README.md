@@ -84,8 +84,8 @@ trial runs at ss_cold with other start settings did fall back (doc/design_notes.
 The comparator rows now come from the comparator bench on the drawn core with its OTA, where the
 previous landing stood in for ota_s1 with resistors. The mismatch draws move with every layout,
 since each drawn cell hands them to its devices in its own order (the low comparator gave
--44.1 mV at ss_hot two landings ago and -32.4 mV at ss_cold now). The
-300-sample run that would settle the comparator's true spread has not been run.
+-44.1 mV at ss_hot two landings ago and -32.4 mV at ss_cold now). The 300-sample record at tt
+and ss_cold is in doc/records.rst.
 
 Not met, and listed in signoff/pending:
 
@@ -222,15 +222,13 @@ At ss_cold and ss_hot the differential slew of ota_sq is 89 and 91 V/us, below t
 100 V/us budget, which no row holds. Stages 3 to 6 use it, and the ramp converts exactly at
 ss_cold.
 
-The same benches were run once at the crossings of the specification's ranges, outside CI, with
-`signoff sim signoff/siacor.toml ota startup clkgen --corner C --at ...` on the schematic. Every
-row held.
-
-| crossing | worst DC gain | worst phase margin | worst CM margin | worst start-up CM error |
-|---|---|---|---|---|
-| ff, 1.71 V, 105 C | 68.8 dB | 63.1 deg | 75.0 deg | 12.4 mV |
-| ff, 1.89 V, -40 C | 76.8 dB | 67.7 deg | 81.2 deg | 4.0 mV |
-| ss, 1.89 V, -40 C | 77.9 dB | 69.1 deg | 95.9 deg | 4.6 mV |
+Every block's shortest bench was also run once, outside CI, at seven crossings of the
+specification's ranges that the four sign-off corners leave out (fast and hot at low supply,
+passives against transistors, fast and cold, and the skewed sf and fs processes cold), on this
+landing's netlists with the stage-1 core extracted (`make crossings`, doc/records.rst). Every
+judged figure held except one bench check: at fs_cold the ota bench's common-mode loop check
+voids the figures of ota_s2 and ota_sq, while the start-up bench at the same crossing holds
+their output common mode within 11.2 mV (doc/design_notes.rst). It is listed, not mended.
 
 Clock generator at tt on its estimated switch loads, from
 `signoff sim signoff/siacor.toml clkgen --corner tt` on the schematic.
@@ -269,6 +267,18 @@ comparator, stage1, settling, sw_ron, thresholds, aperture, ramp, power, model, 
 `signoff sim signoff/comp.toml comp_decision`, `signoff sim signoff/cap_s1.toml cap_ratio`,
 `signoff sim signoff/ota_s1.toml ota_s1_loop`, `signoff sim signoff/sw_s1.toml sw_tau` and
 `signoff sim signoff/stage1.toml stage1_gain` run the drawn cells' own benches.
+
+Records too long for CI are make targets, run by hand, whose results are written into doc/ with
+the run and commit that made them:
+
+| command | does |
+|---|---|
+| `make comparator300` | the comparator bench with 300 mismatch samples at tt and ss_cold (about 1.5 hours on 8 cores) |
+| `make crossings` | every block's shortest bench once at each crossing corner of records/crossings.toml (about 75 CPU-minutes) |
+| `make records_doc` | writes doc/records.rst from those two runs |
+| `make sine` | a full-scale sine near fs/2 through the whole converter on transistors at tt, 64 coherent samples, written to doc/record_sine.rst with the model's figure (about 15 CPU-minutes) |
+| `make datasheet` | runs the datasheet's benches under build/datasheet and draws doc/plots/ (about 25 CPU-minutes) |
+| `make datasheet_table` | writes the datasheet's electrical table from a whole sign-off run (build/signoff/siacor, or SIGNOFF_RUN) |
 
 ## Ports
 
