@@ -273,5 +273,9 @@ Not run, or estimated
   specification's 0.45, which three layout attempts did not reach (doc/design_notes.rst). The OTA's
   stability rows are held at 0.45, and the stage-1 gain error and settling lines come from the
   extraction itself.
+- At the fs_cold crossing (fs, 1.71 V, -40 C) the ota bench's common-mode loop check voids the
+  figures of ota_s2 and ota_sq, while the start-up bench there holds their output common mode
+  within 11.2 mV. The cause was not found (doc/design_notes.rst). The whole-converter ramp and
+  power benches were not run at the crossings.
 - Power-supply rejection, input bandwidth beyond the sampling time constant and clock jitter
   were not simulated.
