@@ -527,7 +527,8 @@ Summing-node feedback factor, third attempt
    cap_s1's load (sw_s1's sw_tau row) grew from 0.625 to 0.811 ns at ss_cold against 1 ns, and
    the aperture bench at ss_cold put the stage-1 comparators 0.458 ns behind the MDAC against
    0.5 ns (0.281 ns before), because the replica path is matched to the larger switch. The
-   settling bench at ss_hot gave 26.6 ns. The change was not kept: it spends most of the margin
+   settling bench at ss_hot gave 26.6 ns, against 26.4 ns with the 60 um switch in the last
+   fresh-clone run, so the slowdown seen at 20 um did not appear at 30 um. The change was not kept: it spends most of the margin
    of two rows and still misses this one. Halving the NMOS as well would reach about 0.437 by the
    same count.
 
