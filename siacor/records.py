@@ -451,7 +451,8 @@ def comparator_section(root, folder, corners, expected, revision):
         "The comparator bench ran on the extracted stage-1 core (its OTA and both comparators in the",
         "core's flat extraction, clkgen, refnet and bias as schematic) with 300 fixed-seed mismatch",
         f"samples at {' and at '.join(corners)}, through ``signoff sim signoff/siacor.toml comparator",
-        f"--corner CORNER --samples {expected} --out {folder}/CORNER -j 3`` at commit {revision}.",
+        f"--corner CORNER --samples {expected} --out {folder}/CORNER`` (``make comparator300``, one",
+        f"thread a run) at commit {revision}.",
         "Sigma is the sample standard deviation (n - 1), and the rows hold mean +- 3 sigma to their",
         "limit. Samples 1 to 20 carry seeds 1 to 20 and repeat the draws of a 20-sample run, so their",
         "column is the figure that CI gives on the same netlists.",
@@ -517,7 +518,7 @@ def crossings_section(root, folder, plan, revision):
             if line[-1].startswith("missed") and case not in missed_all:
                 missed_all.append(case)
     if missed_all:
-        out += ["Missed, and reported to the lead without a change to the circuits: "
+        out += ["Missed, and listed without a change to the circuits (doc/design_notes.rst): "
                 + ", ".join(missed_all) + ".", ""]
     else:
         out += ["Every judged figure is met at every crossing.", ""]

@@ -205,7 +205,7 @@ def test_doc_names_a_missed_row_and_a_failed_run(tmp_path):
                            "--crossing-corners", "ff_cold", "--benches", "sw_tau", "ota", "--out", str(out)])
     text = out.read_text()
     assert status == 0
-    assert "1.25 ns" in text and "Missed, and reported" in text
+    assert "1.25 ns" in text and "Missed, and listed" in text
     assert "run failed (signoff sim exit 1)" in text
     assert "abc1234" in text and "+0.83" in text
 
