@@ -548,7 +548,7 @@ Comparator draws after the summing-node respacing
    +- 3 sigma, the CI rows' own set), inside the 50 mV limit but past the 45 mV at which the
    review (R28) asks for the comparator to be sized. The 300-sample record on the same netlists
    (doc/records.rst) gives sigma of 9.2 mV at tt and 9.8 mV at ss_cold and bounds of 28.8 and
-   31.9 mV, within R8's 38 mV budget; one sample near 3.5 sigma (+38.5 mV at ss_cold) lifts the
+   31.9 mV, within R8's 38 mV budget; one sample at 3.7 sigma (sample 4, +38.5 mV at ss_cold) lifts the
    20-sample figure. The comparator was not resized in this landing, and the row passes.
 
 Stage 1's summing-node parasitic in the model
