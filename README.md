@@ -37,32 +37,32 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | stage-1 core extracted | ramp |
 | ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | stage-1 core extracted | ramp |
 | test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | stage-1 core extracted | ramp |
-| stage1_gain_error (20 samples) | +-0.25 % | +0.149 % | ss_cold | stage-1 core extracted | stage1 |
-| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 29.1 ns | ff_hot | stage-1 core extracted | settling |
+| stage1_gain_error (20 samples) | +-0.25 % | -0.131 % | ff_hot | stage-1 core extracted | stage1 |
+| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 29.0 ns | ff_hot | stage-1 core extracted | settling |
 | ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.9 dB | ota_s1, ss_hot | ota_s1 extracted | ota |
 | ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 60.85 deg | ota_s1, ff_hot | ota_s1 extracted | ota |
 | ota_cm_phase_margin | >= 45 deg | 81.2 deg | ota_s2, ff_hot | ota_s1 extracted | ota |
 | startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.6 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
-| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 34.0 mV | ss_cold | stage-1 core extracted | comparator |
-| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -32.4 mV | ss_cold | stage-1 core extracted | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.95 mW | tt | stage-1 core extracted | power |
-| sndr near fs/2 | >= 46 dB | 48.84 dB | ss_cold | model | model |
-| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 0.94 mV | ss_cold | model against the stage-1 core extracted | model |
-| sndr_stretch | >= 48 dB | 48.84 dB | ss_cold | model | model |
-| dnl_stretch | <= 0.5 LSB | 0.09 LSB | ff_hot | model | model |
+| comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 48.2 mV | ss_cold | stage-1 core extracted | comparator |
+| comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -35.9 mV | ss_cold | stage-1 core extracted | comparator |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.94 mW | tt | stage-1 core extracted | power |
+| sndr near fs/2 | >= 46 dB | 48.85 dB | ss_cold | model | model |
+| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 1.00 mV | ss_cold | model against the stage-1 core extracted | model |
+| sndr_stretch | >= 48 dB | 48.85 dB | ss_cold | model | model |
+| dnl_stretch | <= 0.5 LSB | 0.10 LSB | ff_hot | model | model |
 | logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | RTL | logic |
 | logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | RTL | logic |
 | logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | routed logic | flow |
-| logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.111 ns | fast | routed logic | flow |
+| logic_hold_slack (routed, 5 % derate) | >= 0 ns | 0.110 ns | fast | routed logic | flow |
 | logic_route (violations after detailed routing) | 0 | 0 | | routed logic | flow |
 | stage_thresholds (own row, stages 2 to 6 and the flash) | +-50 mV | 12.5 mV | stages 3 and 5, tt | comp extracted | thresholds |
-| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.281 ns | ss_cold | stage-1 core extracted | aperture |
+| aperture_skew (own row, stage-1 comparators behind the MDAC) | +-0.5 ns | 0.275 ns | ss_cold | stage-1 core extracted | aperture |
 | ramp_decision_errors (own row, stage-6 and flash decisions) | 0 | 0 | every corner | stage-1 core extracted | ramp |
 | stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | summing_wiring_gain_error (own row, stage-1 gain error from the core's wiring) | +-0.04 % | +0.0105 % | | stage-1 core extraction | sumnode |
 | summing_feedback_factor (own row) | >= 0.45 | 0.4277, not met, out of reach after three attempts | | stage-1 core extraction | sumnode |
-| summing_vss_balance (own row, SUMP against SUMN to VSS) | <= 3 fF | 2.20 fF | | stage-1 core extraction | sumnode |
+| summing_vss_balance (own row, SUMP against SUMN to VSS) | <= 3 fF | 2.32 fF | | stage-1 core extraction | sumnode |
 | summing_input_coupling (own row, VINP or VINN to a summing node) | <= 0.2 fF | 0 fF | | stage-1 core extraction | sumnode |
 | untied_substrate (own row, in the core's extraction) | 0 | 0 | | stage-1 core extraction | sumnode |
 
@@ -95,9 +95,10 @@ Not met, and listed in signoff/pending:
   summing node, and the array's top-plate tracks alone carry 51 fF. The OTA's stability rows
   are held at 0.45, and the stage-1 gain error and settling rows simulate the extraction.
 
-The whole `.ci/run` of this landing on a fresh clone took 30.0 minutes of wall time and 192
-CPU-minutes on 8 cores, within the plan's 30 minutes and 200 CPU-minutes, with nothing to spare
-on the wall time (doc/cpu_time.rst).
+A fresh-clone `.ci/run` of commit 3cd9274 took 33.9 minutes of wall time and 222.6 CPU-minutes
+on 8 cores, past the plan's 30 minutes and 200 CPU-minutes; every bench, the one whose netlists
+did not change included, ran 15 to 33 % slower than in the previous landing's run
+(doc/cpu_time.rst).
 
 ### Drawn cells
 
@@ -114,10 +115,10 @@ holds an untied substrate node.
 | cell | area | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | comp | 280.7 um2 | decision time at 5 mV overdrive on sw_s1's encoder load | < 2 ns | 1.16 ns | 1.66 ns | 0.89 ns |
-| cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.013 / -0.007 % | -0.012 / -0.006 % | -0.015 / -0.008 % |
+| cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.020 / -0.013 % | -0.018 / -0.012 % | -0.023 / -0.015 % |
 | ota_s1 | 18697 um2 | loop phase margin at beta 0.45 on its stage-2 load | >= 60 deg | 70.7 deg | 81.9 deg | 60.4 deg |
-| sw_s1 | 6926 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
-| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | +0.006 % | +0.052 % | -0.016 % |
+| sw_s1 | 6958 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
+| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | -0.028 % | +0.057 % | -0.056 % |
 
 The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
 dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
@@ -253,7 +254,7 @@ $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python with numpy, scipy, matplotli
 cocotb, Magic and netgen, and the `signoff` sign-off command. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. In this landing the configurations of the drawn cells and of
 the core end `SIGNOFF PASS`, and signoff/siacor.toml ends `SIGNOFF OPEN`: every row and planted
-fault passes except the two summing-node rows listed in signoff/pending.
+fault passes except summing_feedback_factor, listed in signoff/pending as out of reach.
 
 | command | does |
 |---|---|
