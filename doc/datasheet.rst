@@ -251,6 +251,43 @@ them, failures included:
 - ``make sine`` writes doc/record_sine.rst: a full-scale sine near fs/2 through the whole
   converter on transistors at tt, 64 coherent samples, its SNDR beside the model's.
 
+The stage-1 comparators' threshold errors, mean +- 3 sigma, from the 20 samples that CI runs
+(fresh-clone run of commit 3cd9274) and from the 300-sample record (``make comparator300`` at
+commit 39f7a0b, the same netlists; doc/records.rst), both on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 22 12
+
+   * - corner
+     - comparator
+     - 20 samples (mV)
+     - 300 samples (mV)
+     - sigma, 300 (mV)
+   * - tt
+     - high (+0.2 V)
+     - -44.8 / +44.3
+     - -26.5 / +28.8
+     - 9.2
+   * - tt
+     - low (-0.2 V)
+     - -35.0 / +26.7
+     - -29.4 / +25.8
+     - 9.2
+   * - ss_cold
+     - high (+0.2 V)
+     - -46.6 / +48.2
+     - -26.6 / +31.9
+     - 9.8
+   * - ss_cold
+     - low (-0.2 V)
+     - -35.9 / +24.4
+     - -32.8 / +25.8
+     - 9.8
+
+The 20-sample set holds one sample 3.7 sigma out at ss_cold, which widens its bounds; the
+300-sample spread is within the 38 mV that the design budgets for each comparator.
+
 Not run, or estimated
 ---------------------
 
