@@ -419,3 +419,75 @@ extraction too (0.60 of the old deck's time), but comp was redrawn between the t
 pair, which moved some of its coupling capacitances by up to 50 aF. Every other pair above was
 run on the schematic. Each further drawn block in stage 1 (sw_s1, ota_s1) adds its extraction to
 the 80 stage-1 runs.
+
+This landing
+------------
+
+Two fresh-clone runs of ``.ci/run`` with an empty HOME on the same 8-core machine, with nothing
+else running, passed (exit 0): the drawn cells and the core end SIGNOFF PASS, and siacor ends
+SIGNOFF OPEN on the one row in signoff/pending. Commit 3cd9274 took 33.9 minutes of wall time and
+222.6 CPU-minutes (13,249 s of user and 107 s of system time), and commit 3a71b93, which changes
+only documents, took 36.1 minutes and 236.2 CPU-minutes (14,058 s and 114 s). Both miss the
+plan's 30 minutes and 200 CPU-minutes; on a 2-core machine 236 CPU-minutes give about 118
+minutes, at CI's 120-minute limit.
+
+Every bench ran 15 to 48 % longer than in the previous landing's run, the thresholds bench
+included (4.6 minutes then, 6.8 now), although its netlists and deck did not change. The same
+bench alone on the idle machine now takes 5.8 minutes, against 4.5 minutes when it was last
+timed alone, so most of the growth comes from the machine rather than from the design: the
+summing-node respacing changed no device, and the logic's second synchroniser flop and the
+power bench's 0.1 us longer window add under a minute. No cut was made in this landing. The
+stage1 and comparator mismatch runs remain the largest items, and a cut would have to come from
+their step control, since their sample counts are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes in the run of 3a71b93
+     - in the previous landing's run
+   * - stage1
+     - 80
+     - 65.7
+     - 51.0
+   * - comparator
+     - 80
+     - 46.7
+     - 41.9
+   * - ramp
+     - 4
+     - 42.4
+     - 31.4
+   * - aperture
+     - 4
+     - 16.3
+     - 12.5
+   * - settling
+     - 4
+     - 15.7
+     - 11.4
+   * - model
+     - 4
+     - 10.1
+     - 8.4
+   * - thresholds
+     - 1
+     - 6.8
+     - 4.6
+   * - power
+     - 1
+     - 5.8
+     - 3.3
+   * - startup
+     - 4
+     - 4.9
+     - 3.9
+   * - flow, ota, logic, sumnode
+     - 10
+     - 3.8
+     - 3.0
+
+Each figure is the sum over a bench's run folders of the time from its netlist's writing to its
+last output, so it counts wall time of runs that shared the 8 cores. The three planted faults
+took 328 s of wall time against 226 s before.

@@ -95,10 +95,11 @@ Not met, and listed in signoff/pending:
   summing node, and the array's top-plate tracks alone carry 51 fF. The OTA's stability rows
   are held at 0.45, and the stage-1 gain error and settling rows simulate the extraction.
 
-A fresh-clone `.ci/run` of commit 3cd9274 took 33.9 minutes of wall time and 222.6 CPU-minutes
-on 8 cores, past the plan's 30 minutes and 200 CPU-minutes; every bench, the one whose netlists
-did not change included, ran 15 to 33 % slower than in the previous landing's run
-(doc/cpu_time.rst).
+Fresh-clone `.ci/run`s of commits 3cd9274 and 3a71b93 passed in 33.9 and 36.1 minutes of wall
+time and 222.6 and 236.2 CPU-minutes on 8 cores, past the plan's 30 minutes and 200 CPU-minutes.
+Every bench ran longer than in the previous landing's run, the thresholds bench too, whose
+netlists did not change, and that bench alone now takes 5.8 minutes against 4.5 when last timed,
+so most of the growth is the machine's; no cut was made (doc/cpu_time.rst).
 
 ### Drawn cells
 
