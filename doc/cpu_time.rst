@@ -433,8 +433,8 @@ minutes, at CI's 120-minute limit.
 
 Every bench ran 15 to 48 % longer than in the previous landing's run, the thresholds bench
 included (4.6 minutes then, 6.8 now), although its netlists and deck did not change. The same
-bench alone on the idle machine now takes 5.8 minutes, against 4.5 minutes when it was last
-timed alone, so most of the growth comes from the machine rather than from the design: the
+bench alone on the idle machine now takes 5.8 minutes, against the 4.5 minutes of one run at tt
+in the first table above, so most of the growth comes from the machine rather than from the design: the
 summing-node respacing changed no device, and the logic's second synchroniser flop and the
 power bench's 0.1 us longer window add under a minute. No cut was made in this landing. The
 stage1 and comparator mismatch runs remain the largest items, and a cut would have to come from

@@ -98,8 +98,9 @@ Not met, and listed in signoff/pending:
 Fresh-clone `.ci/run`s of commits 3cd9274 and 3a71b93 passed in 33.9 and 36.1 minutes of wall
 time and 222.6 and 236.2 CPU-minutes on 8 cores, past the plan's 30 minutes and 200 CPU-minutes.
 Every bench ran longer than in the previous landing's run, the thresholds bench too, whose
-netlists did not change, and that bench alone now takes 5.8 minutes against 4.5 when last timed,
-so most of the growth is the machine's; no cut was made (doc/cpu_time.rst).
+netlists did not change, and that bench alone on the idle machine now takes 5.8 minutes against
+the 4.5 minutes recorded earlier, so most of the growth is the machine's; no cut was made
+(doc/cpu_time.rst).
 
 ### Drawn cells
 
