@@ -276,7 +276,7 @@ the run and commit that made them:
 
 | command | does |
 |---|---|
-| `make comparator300` | the comparator bench with 300 mismatch samples at tt and ss_cold (about 1.5 hours on 8 cores) |
+| `make comparator300` | the comparator bench with 300 mismatch samples at tt and ss_cold (51 minutes with RECORD_JOBS=8, about 2 hours at the default 3 runs at a time) |
 | `make crossings` | every block's shortest bench once at each crossing corner of records/crossings.toml (about 75 CPU-minutes) |
 | `make records_doc` | writes doc/records.rst from those two runs |
 | `make sine` | a full-scale sine near fs/2 through the whole converter on transistors at tt, 64 coherent samples, written to doc/record_sine.rst with the model's figure (about 15 CPU-minutes) |
