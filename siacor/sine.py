@@ -29,22 +29,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def sndr_db(codes, signal_bin):
-    """SNDR of a coherent record with no window: the signal's one bin against every other bin but DC."""
-    codes = np.asarray(codes, dtype=float)
-    if codes.ndim != 1 or codes.size < 8:
-        raise DataError(f"a record of {codes.size} codes is too short for an FFT")
-    if not 0 < signal_bin < codes.size // 2:
-        raise DataError(f"signal bin {signal_bin} is outside the record of {codes.size}")
-    power = np.abs(np.fft.rfft(codes)) ** 2
-
-    # every bin below Nyquist stands for two of the two-sided spectrum
-    if codes.size % 2 == 0:
-        power[-1] /= 2
-    signal = power[signal_bin]
-    rest = power[1:].sum() - signal
-    if signal <= 0 or rest <= 0:
-        raise DataError("the record holds no signal or no error to measure")
-    return 10 * math.log10(signal / rest)
+    """The model's SNDR of a coherent record, its errors read as errors of the data."""
+    try:
+        return model.sndr_db(codes, signal_bin)
+    except model.ModelError as error:
+        raise DataError(str(error)) from None
 
 
 def enob(sndr):
