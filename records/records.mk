@@ -8,7 +8,7 @@ COMPARATOR_CORNERS := tt ss_cold
 COMPARATOR300 ?= $(RECORDS)/comparator300
 RECORD_JOBS ?= 3
 
-.PHONY: comparator300 crossings records_doc
+.PHONY: comparator300 crossings records_doc records_doc_comparator records_doc_crossings
 
 # 300 fixed-seed samples a corner, about an hour of wall time each at -j 3
 comparator300: all
@@ -43,6 +43,11 @@ crossings: all
 
 CROSSING_PLAN = --crossing-corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --extra-benches $(CROSSING_EXTRA_BENCHES)
 
-records_doc:
+records_doc: records_doc_comparator records_doc_crossings
+
+records_doc_comparator:
 	$(PYTHON) -m siacor.records doc --comparator $(COMPARATOR300) --samples 300 --corners $(COMPARATOR_CORNERS) \
-		--crossings $(RECORDS)/crossings $(CROSSING_PLAN) --out doc/records.rst
+		--out doc/records_comparator.rst
+
+records_doc_crossings:
+	$(PYTHON) -m siacor.records doc --crossings $(RECORDS)/crossings $(CROSSING_PLAN) --out doc/records_crossings.rst
