@@ -1,6 +1,13 @@
 ota variants closed at a feedback factor of 0.45 with their next stage as load
 
+.include $ROOT/spice/stage2.spice
+.include $ROOT/spice/stageq.spice
+
 .param tr = 0.5n
+
+* Straight to source stepping when Newton fails: with the three load stages every gmin-stepping
+* attempt fails first, which takes longer than the whole source-stepping solve.
+.option gminsteps=0
 .param cmcguess = {vdd/2}
 .param ctop_s1 = 40f ctop_s2 = 20f ctop_sq = 10f
 
@@ -13,23 +20,36 @@ vdd_sq vdds_sq 0 {vdd}
 rdd_sq vdds_sq vdda_sq 0.5
 vdd_b vdds_b 0 {vdd}
 rdd_b vdds_b vdda_b 0.5
+vdd_l vdds_l 0 {vdd}
+rdd_l vdds_l vdda_l 0.5
 vwell well 0 {vdd}
 vcm_s vcm_s 0 0.9
 rcm vcm_s vcm 25
+* the load stages' cmfb nodes float while they sample: hold them near their settled level
+vlhold lhold 0 0.7
 
-* bias
+* bias, its three spare outputs feeding the load stages
 ibias 0 ibias 10u
-xbias ibias ib_s1 ib_s2 ib_sq ib4 ib5 ib6 vdda_b 0 bias
-* diodes of the three other quarter-scale otas
-xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias ibias ib_s1 ib_s2 ib_sq ib_l1 ib_l2 ib_lq vdda_b 0 bias
+
+* reference and ladder taps for the load stages' dac and comparators
+vrp_s vrp_s 0 1.3
+rrp vrp_s vrefp 25
+vrn_s vrn_s 0 0.5
+rrn vrn_s vrefn 25
+xref vrefp vrefn t2 t3 t4 t5 t6 0 refnet
 
 * phases, sample first; the dc values hold the amplify phase for op and ac
 vps ps 0 dc 0 pulse({vdd} 0 47n {tr} {tr} 53n 100n)
 vpsb psb 0 dc {vdd} pulse(0 {vdd} 47n {tr} {tr} 53n 100n)
 vpa pa 0 dc {vdd} pulse(0 {vdd} 50n {tr} {tr} 46n 100n)
 vpab pab 0 dc 0 pulse({vdd} 0 50n {tr} {tr} 46n 100n)
+* the load stages' early phase and comparator clock
+* The early phase falls 0.6 ns before pa, when the load's top-plate switch kicks this stage's
+* output, so every clocked figure is read just before that edge, where the load samples it.
+vpae pae 0 dc {vdd} pulse(0 {vdd} 50n {tr} {tr} 45.4n 100n)
+vpaeb paeb 0 dc 0 pulse({vdd} 0 50n {tr} {tr} 45.4n 100n)
+vcclk cclk 0 dc 0 pulse(0 {vdd} 96.8n {tr} {tr} 49n 100n)
 
 * +0.4 V, -0.4 V and 0 V differential in turn: output steps of +0.8 V and -0.8 V, then balance
 vinp_s inp_s 0 pwl(0 0.9 10n 0.9 11n 1.1 110n 1.1 111n 0.7 210n 0.7 211n 0.9 300n 0.9) r=0
@@ -41,7 +61,7 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.
 xp a onb b well sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
-* ota_s1: cs = cf = 0.5 pF, stage 2 sampling caps and two comparators as load
+* ota_s1: cs = cf = 0.5 pF, stage 2 as load
 rinp_s1 inp_s vinp_s1 100
 rinn_s1 inn_s vinn_s1 100
 xsa_p_s1 vinp_s1 csp_s1 ps psb well 0 tgate
@@ -62,10 +82,9 @@ xcf_n_s1 sumn_s1 cfn_s1 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
 * top-up to beta = 0.45, trimmed by the control section from the measured loop
 ctop_p_s1 sump_s1 0 {ctop_s1}
 ctop_n_s1 sumn_s1 0 {ctop_s1}
-xcl_p_s1 outp_s1 vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
-xcl_n_s1 outn_s1 vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
-xcc_p_s1 outp_s1 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-xcc_n_s1 outn_s1 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* the next stage, sampling while this one amplifies
+xload_s1 outp_s1 outn_s1 resp_s1 resn_s1 vcm vrefp vrefn t5 t3 ib_l1 b1_s1 b0_s1 pa pab pae paeb ps psb cclk vdda_l 0 stage2
+rlhold_s1 xload_s1.xota.cmc lhold 1g
 * dc path for op and ac only. It feeds back the differential output alone, because a
 * resistive path for the cm lets the op latch with the tail off; vsum and vof are set from the control section
 vsum_s1 sumcm_s1 0 dc 0.9
@@ -88,7 +107,7 @@ xdut_s1 ginp_s1 ginn_s1 outp_s1 outn_s1 vcm ib_s1 ps psb pa pab vdda_s1 0 ota_s1
 rhold_s1 xdut_s1.cmc hold_s1 1g
 vhold_s1 hold_s1 0 dc {cmcguess}
 
-* ota_s2: cs = cf = 0.25 pF, a quarter-scale stage as load
+* ota_s2: cs = cf = 0.25 pF, stage 3 as load
 rinp_s2 inp_s vinp_s2 100
 rinn_s2 inn_s vinn_s2 100
 xsa_p_s2 vinp_s2 csp_s2 ps psb well 0 tgate
@@ -108,10 +127,9 @@ xcs_n_s2 sumn_s2 csn_s2 sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
 xcf_n_s2 sumn_s2 cfn_s2 sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
 ctop_p_s2 sump_s2 0 {ctop_s2}
 ctop_n_s2 sumn_s2 0 {ctop_s2}
-xcl_p_s2 outp_s2 vcm sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
-xcl_n_s2 outn_s2 vcm sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
-xcc_p_s2 outp_s2 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-xcc_n_s2 outn_s2 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* the next stage, sampling while this one amplifies
+xload_s2 outp_s2 outn_s2 resp_s2 resn_s2 vcm vrefp vrefn t5 t3 ib_l2 b1_s2 b0_s2 pa pab pae paeb ps psb cclk vdda_l 0 stageq
+rlhold_s2 xload_s2.xota.cmc lhold 1g
 vsum_s2 sumcm_s2 0 dc 0.9
 efb_p_s2 fb_p_s2 sumcm_s2 outp_s2 outn_s2 0.225
 efb_n_s2 fb_n_s2 sumcm_s2 outn_s2 outp_s2 0.225
@@ -129,7 +147,7 @@ xdut_s2 ginp_s2 ginn_s2 outp_s2 outn_s2 vcm ib_s2 ps psb pa pab vdda_s2 0 ota_s2
 rhold_s2 xdut_s2.cmc hold_s2 1g
 vhold_s2 hold_s2 0 dc {cmcguess}
 
-* ota_sq: cs = cf = 0.125 pF, a quarter-scale stage as load
+* ota_sq: cs = cf = 0.125 pF, the next quarter-scale stage as load
 rinp_sq inp_s vinp_sq 100
 rinn_sq inn_s vinn_sq 100
 xsa_p_sq vinp_sq csp_sq ps psb well 0 tgate
@@ -149,10 +167,9 @@ xcs_n_sq sumn_sq csn_sq sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
 xcf_n_sq sumn_sq cfn_sq sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
 ctop_p_sq sump_sq 0 {ctop_sq}
 ctop_n_sq sumn_sq 0 {ctop_sq}
-xcl_p_sq outp_sq vcm sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
-xcl_n_sq outn_sq vcm sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
-xcc_p_sq outp_sq 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-xcc_n_sq outn_sq 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* the next stage, sampling while this one amplifies
+xload_sq outp_sq outn_sq resp_sq resn_sq vcm vrefp vrefn t5 t3 ib_lq b1_sq b0_sq pa pab pae paeb ps psb cclk vdda_l 0 stageq
+rlhold_sq xload_sq.xota.cmc lhold 1g
 vsum_sq sumcm_sq 0 dc 0.9
 efb_p_sq fb_p_sq sumcm_sq outp_sq outn_sq 0.225
 efb_n_sq fb_n_sq sumcm_sq outn_sq outp_sq 0.225
@@ -291,17 +308,17 @@ foreach k s1 s2 sq
   let cmc3 = -1e9
   let idd = 1e9
   let sc = (ginp_$k + ginn_$k) / 2
-  meas tran vhi find vd at=996n
-  meas tran vlo find vd at=796n
-  meas tran vbal find vd at=896n
-  meas tran ocm1 find vc at=996n
-  meas tran ocm2 find vc at=796n
-  meas tran ocm0 find vc at=896n
-  meas tran sum0 find sc at=896n
-  meas tran cmc0 find cm at=596n
-  meas tran cmc1 find cm at=896n
-  meas tran cmc2 find cm at=996n
-  meas tran cmc3 find cm at=796n
+  meas tran vhi find vd at=995.5n
+  meas tran vlo find vd at=795.5n
+  meas tran vbal find vd at=895.5n
+  meas tran ocm1 find vc at=995.5n
+  meas tran ocm2 find vc at=795.5n
+  meas tran ocm0 find vc at=895.5n
+  meas tran sum0 find sc at=895.5n
+  meas tran cmc0 find cm at=595.5n
+  meas tran cmc1 find cm at=895.5n
+  meas tran cmc2 find cm at=995.5n
+  meas tran cmc3 find cm at=795.5n
   meas tran idd avg vdd_{$k}#branch from=700n to=1000n
   if vhi < 0.4 or vlo > -0.4 or abs(vbal) > 0.05 or ocm0 < 0 or ocm1 < 0 or ocm2 < 0 or sum0 < 0 or cmc0 < -1e8 or cmc1 < -1e8 or cmc2 < -1e8 or cmc3 < -1e8 or idd > 0
     echo "check failed: ota_$k did not make its output steps when clocked"

@@ -1,5 +1,14 @@
 ota_s1 differential loop phase margin at a feedback factor of 0.45 on its stage-2 load
 
+.include $ROOT/spice/stage2.spice
+
+* cells outside this configuration, for the load
+.include $ROOT/build/xschem/ota_s2.spice
+.include $ROOT/build/xschem/sw_s2.spice
+.include $ROOT/build/xschem/cap_s2.spice
+.include $ROOT/build/xschem/comp.spice
+.include $ROOT/build/xschem/refnet.spice
+
 .param ctop = 40f
 
 vdd vdds 0 {vdd}
@@ -8,6 +17,14 @@ vwell well 0 {vdd}
 vcm_s vcm_s 0 0.9
 rcm vcm_s vcm 25
 ibias 0 ib 10u
+vdd_l vdds_l 0 {vdd}
+rdd_l vdds_l vdda_l 0.5
+ibias_l 0 ib_l 10u
+vrp_s vrp_s 0 1.3
+rrp vrp_s vrefp 25
+vrn_s vrn_s 0 0.5
+rrn vrn_s vrefn 25
+xref vrefp vrefn t2 t3 t4 t5 t6 0 refnet
 
 * amplify phase held static
 vps ps 0 0
@@ -21,7 +38,7 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.
 xp a onb b well sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
-* cs = cf = 0.5 pF, the stage-2 sampling caps and two comparators as load
+* cs = cf = 0.5 pF
 xsd_p csp vcm pa pab well 0 tgate
 xse_p cfp outp pa pab well 0 tgate
 xsd_n csn vcm pa pab well 0 tgate
@@ -33,10 +50,12 @@ xcs_n sumn csn sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
 xcf_n sumn cfn sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
 ctop_p sump 0 {ctop}
 ctop_n sumn 0 {ctop}
-xcl_p outp vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
-xcl_n outn vcm sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
-xcc_p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-xcc_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+
+* stage 2 sampling, its comparators in reset
+xload outp outn resp resn vcm vrefp vrefn t5 t3 ib_l b1 b0 pa pab pa pab ps psb ps vdda_l 0 stage2
+* its cmfb node floats while it samples: hold it near its settled level
+rlhold xload.xota.cmc lhold 1g
+vlhold lhold 0 0.7
 
 * differential dc feedback for op and ac only, with the summing nodes' cm on vcm
 efb_p fb_p vcm outp outn 0.225

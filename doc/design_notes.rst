@@ -71,6 +71,26 @@ Phase margin at ff_hot
    The larger Miller capacitor costs ota_sq differential slew: 89 V/us at ss_cold against the
    plan's 100 V/us budget, which no row holds. The settling bench will show whether it matters.
 
+Phase margin against the real next stage
+   The ota and ota_s1_loop benches loaded each OTA with Cs + Cf as MIM capacitors and about
+   20 fF, about 0.47 pF per output for ota_s1. In its sampling phase stage 2 presents about
+   1.2 pF per output (its 60 um PMOS input gates, the comparator replica branch, the comparator
+   inputs and wiring), and a quarter-scale stage about 0.6 pF to ota_s2 and ota_sq. With that
+   load the lower output pole left the nulling zero short at low poly, and the loop bench gave
+   51.2 deg at ff_hot on the extracted ota_s1 (61.3 at tt, 76.3 at ss_cold). Both benches now
+   load every OTA with its next stage's own subcircuit in its sampling phase, which the rows keep.
+   Attempt 1, ota_s1: the nulling resistor was lengthened from 18 to 30 um (about 1150 to
+   1800 ohm) and the Miller units from 12 to 13 um (1.18 to 1.38 pF). In scratch sweeps on the
+   extraction, the resistor alone reached 62.6 deg at ff_hot at 36 um but dropped ss_cold to
+   62.7 deg, and 54 deg at 42 um, because the zero then falls below crossover. Redrawn and
+   re-extracted, the loop bench gives 67.0 deg at ff_hot, 75.0 at tt and 76.1 at ss_cold, and
+   the ota bench 67.3 and 73.8 deg at ff_hot and tt. The cell grew from 18697 to 21635 um2 and
+   the core from 72944 to 77661 um2. Stage-1 settling at ff_hot improved from 29.0 to 19.5 ns,
+   because the residue no longer rings.
+   The ota bench's clocked figures are now read 0.5 ns before the load's early phase falls: at
+   that edge the load's top-plate switch kicks the output common mode by about 7 mV, and reading
+   through it moved the checked common mode 78 mV from the operating point's.
+
 Test benches
 ------------
 

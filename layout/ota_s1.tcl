@@ -274,8 +274,8 @@ set rows [list \
         {M5P_3 pfet_01v8_lvt 2.9 0.9 8 vdda firstp outp}
         {M8P_4 pfet_01v8_lvt 2.9 0.9 1 vdda firstp sense}
         {M5P_4 pfet_01v8_lvt 2.9 0.9 8 vdda firstp outp}} $swap] \
-    res p 0.6 [mirror [units RZ 4 {res_high_po_1p41 1.41 18 1 firstp zp}] $swap] \
-    mim - 1.5 [mirror [units CC 4 {cap_mim_m3_1 12 12 1 zp outp}] $swap] \
+    res p 0.6 [mirror [units RZ 4 {res_high_po_1p41 1.41 30 1 firstp zp}] $swap] \
+    mim - 1.5 [mirror [units CC 4 {cap_mim_m3_1 13 13 1 zp outp}] $swap] \
 ]
 
 # nets each row brings into the channel below (down) and above (up)

@@ -78,7 +78,7 @@ proc place {leaf inst x y orient} {
     array set bbox {
         comp   {-6.465 -5.6 6.465 16.105}
         cap_s1 {-2.205 -8.805 72.21 78.81}
-        ota_s1 {-64.16 0 64.16 145.705}
+        ota_s1 {-68.16 0 68.16 158.705}
         sw_s1  {0 0 157.79 44.1}
     }
     lassign $bbox($leaf) x1 y1 x2 y2
@@ -99,7 +99,7 @@ proc place {leaf inst x y orient} {
 # below the strip's left end, turned so that their inputs face it, mirror images of each other.
 set cap_x 40.0
 set cap_y 56.0
-set ota_x 188.66
+set ota_x 192.66
 set ota_y 56.0
 set comp_y -19.6
 set high_x 10.0
@@ -113,8 +113,8 @@ select clear
 
 set bottom -49.0
 set west -13.0
-set east 265.0
-set top 213.0
+set east 269.0
+set top 226.0
 
 # bottom plates: each feeder climbs on metal4 over the other bars to its own
 foreach {net x bar} {sp_bot 73.2 -1.6 fp_bot 75.0 -3.2 sn_bot 84.39 -4.8 fn_bot 86.19 -6.4} {
@@ -139,7 +139,7 @@ foreach net $order {
 # ports of the strip's top edge and of the OTA's left edge, by net
 array set strip_top {sump 143.285 sumn 153.855 outp 131.325 outn 132.965}
 array set ota_left {inp 31.04 inn 32.04 outp 95.99 outn 97.49 vcm 9.85 ib 56.78 ps 12.34 psb 20.27 pa 12.84 pab 20.77}
-set ota_edge [expr {$ota_x - 64.16}]
+set ota_edge [expr {$ota_x - 68.16}]
 set ota_net {sump inn sumn inp outp outp outn outn vcm vcm ps ps pa pa psb psb pab pab ib ib}
 
 # array top plates to the summing-node tracks
@@ -182,14 +182,14 @@ via2 $vx(shield) $my(shield)
 
 # shield to the OTA's vss strip
 set shield_y [expr {$ota_y + 100.0}]
-hwire metal2 $shield_y $vx(shield) [expr {$ota_x - 63.5}]
+hwire metal2 $shield_y $vx(shield) [expr {$ota_x - 67.5}]
 via2 $vx(shield) $shield_y
-via2 [expr {$ota_x - 63.5}] $shield_y
+via2 [expr {$ota_x - 67.5}] $shield_y
 
 # OTA outputs to the east edge
 foreach {net port} {resp outp resn outn} {
     set y [expr {$ota_y + $ota_left($port)}]
-    rect metal2 [expr {$ota_x + 64.1}] [expr {$y - 0.14}] $east [expr {$y + 0.14}]
+    rect metal2 [expr {$ota_x + 68.1}] [expr {$y - 0.14}] $east [expr {$y + 0.14}]
     terminal $net metal2 [expr {$east - 1.0}] [expr {$y - 0.14}] $east [expr {$y + 0.14}]
 }
 terminal ib metal3 [expr {$vx(ib) - 0.2}] [expr {$top - 1.0}] [expr {$vx(ib) + 0.2}] $top
@@ -295,8 +295,8 @@ foreach {net x} [list hb [expr {$high_x - 2.475}] lb [expr {$low_x + 2.475}]] {
 }
 
 # rings: vss on metal4 over a substrate tap ring, vdda on metal5 inside it
-set vss_ring {-10.0 -46.0 262.0 210.0}
-set vdda_ring {-6.0 -42.0 258.0 206.0}
+set vss_ring {-10.0 -46.0 266.0 223.0}
+set vdda_ring {-6.0 -42.0 262.0 219.0}
 proc ring {layer box w} {
     lassign $box x1 y1 x2 y2
     rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
@@ -332,15 +332,15 @@ terminal vdda metal5 $x1 [expr {$y1 + 20.0}] [expr {$x1 + 2.0}] [expr {$y1 + 22.
 rect metal1 156.3 1.95 158.0 2.45
 rect metal1 157.5 1.2 171.0 3.2
 stack 170.0 2.2 metal4
-rect metal4 170.0 1.2 262.0 3.2
+rect metal4 170.0 1.2 266.0 3.2
 rect metal1 156.3 35.19 158.0 35.69
 rect metal1 157.5 34.44 171.0 36.44
 stack 170.0 35.44 metal5
-rect metal5 170.0 34.64 258.0 36.24
+rect metal5 170.0 34.64 262.0 36.24
 
 # supplies of the OTA: its vss and vdda strips along the west edge
-set ota_vss_x [expr {$ota_x - 63.5}]
-set ota_vdda_x [expr {$ota_x - 62.5}]
+set ota_vss_x [expr {$ota_x - 67.5}]
+set ota_vdda_x [expr {$ota_x - 66.5}]
 via3 $ota_vss_x 175.0
 rect metal4 -10.0 174.0 [expr {$ota_vss_x + 0.25}] 176.0
 via3 $ota_vdda_x 140.0
