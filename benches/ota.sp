@@ -25,6 +25,11 @@ rdd_l vdds_l vdda_l 0.5
 vwell well 0 {vdd}
 vcm_s vcm_s 0 0.9
 rcm vcm_s vcm 25
+* The load stages take vcm from a source of their own. Their top plates return charge to vcm at
+* each phase edge, and on the shared node that kick moved the common-mode reference of the ota
+* under test by up to 30 mV at ss_cold, depending on the load's last decision.
+vcml_s vcml_s 0 0.9
+rcml vcml_s vcml 25
 * the load stages' cmfb nodes float while they sample: hold them near their settled level
 vlhold lhold 0 0.7
 
@@ -83,7 +88,7 @@ xcf_n_s1 sumn_s1 cfn_s1 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
 ctop_p_s1 sump_s1 0 {ctop_s1}
 ctop_n_s1 sumn_s1 0 {ctop_s1}
 * the next stage, sampling while this one amplifies
-xload_s1 outp_s1 outn_s1 resp_s1 resn_s1 vcm vrefp vrefn t5 t3 ib_l1 b1_s1 b0_s1 pa pab pae paeb ps psb cclk vdda_l 0 stage2
+xload_s1 outp_s1 outn_s1 resp_s1 resn_s1 vcml vrefp vrefn t5 t3 ib_l1 b1_s1 b0_s1 pa pab pae paeb ps psb cclk vdda_l 0 stage2
 rlhold_s1 xload_s1.xota.cmc lhold 1g
 * dc path for op and ac only. It feeds back the differential output alone, because a
 * resistive path for the cm lets the op latch with the tail off; vsum and vof are set from the control section
@@ -128,7 +133,7 @@ xcf_n_s2 sumn_s2 cfn_s2 sky130_fd_pr__cap_mim_m3_1 w=10.967 l=10.967
 ctop_p_s2 sump_s2 0 {ctop_s2}
 ctop_n_s2 sumn_s2 0 {ctop_s2}
 * the next stage, sampling while this one amplifies
-xload_s2 outp_s2 outn_s2 resp_s2 resn_s2 vcm vrefp vrefn t5 t3 ib_l2 b1_s2 b0_s2 pa pab pae paeb ps psb cclk vdda_l 0 stageq
+xload_s2 outp_s2 outn_s2 resp_s2 resn_s2 vcml vrefp vrefn t5 t3 ib_l2 b1_s2 b0_s2 pa pab pae paeb ps psb cclk vdda_l 0 stageq
 rlhold_s2 xload_s2.xota.cmc lhold 1g
 vsum_s2 sumcm_s2 0 dc 0.9
 efb_p_s2 fb_p_s2 sumcm_s2 outp_s2 outn_s2 0.225
@@ -168,7 +173,7 @@ xcf_n_sq sumn_sq cfn_sq sky130_fd_pr__cap_mim_m3_1 w=7.755 l=7.755
 ctop_p_sq sump_sq 0 {ctop_sq}
 ctop_n_sq sumn_sq 0 {ctop_sq}
 * the next stage, sampling while this one amplifies
-xload_sq outp_sq outn_sq resp_sq resn_sq vcm vrefp vrefn t5 t3 ib_lq b1_sq b0_sq pa pab pae paeb ps psb cclk vdda_l 0 stageq
+xload_sq outp_sq outn_sq resp_sq resn_sq vcml vrefp vrefn t5 t3 ib_lq b1_sq b0_sq pa pab pae paeb ps psb cclk vdda_l 0 stageq
 rlhold_sq xload_sq.xota.cmc lhold 1g
 vsum_sq sumcm_sq 0 dc 0.9
 efb_p_sq fb_p_sq sumcm_sq outp_sq outn_sq 0.225
@@ -281,7 +286,8 @@ foreach k s1 s2 sq
   save outp_$k outn_$k xdut_{$k}.cmc vdd_{$k}#branch ginp_$k ginn_$k sump_$k sumn_$k
   save vz_p_{$k}#branch vz_n_{$k}#branch
 end
-tran 0.2n 1u
+* a 1 ns step cap moves no figure but the slew, by 1 %, against the default 0.2 ns
+tran 0.2n 1u 0 1n
 foreach k s1 s2 sq
   let start = -1e9
   let start = v(xdut_{$k}.cmc)[0]

@@ -176,7 +176,7 @@ Static figures
      - 4.5 periods
      - sampling edge to the rising edge after which DOUT holds the code (ramp bench)
    * - stage-1 core area
-     - 72944 um2
+     - 77661 um2
      - drawn core (signoff/stage1.toml)
 
 Performance over the four corners
@@ -202,7 +202,8 @@ Test conditions
 ---------------
 
 Every bench drives the macro the way a board and the microcontroller would, through real source
-impedances and edges, and loads every block with the stage that follows it.
+impedances and edges, and loads every block with the stage that follows it, except where the
+table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +227,11 @@ impedances and edges, and loads every block with the stage that follows it.
      - 20 fF each (kit MIM capacitors) in the power bench, the load the logic is timed with
    * - stage-1 outputs
      - stage 2's sampling network; in the comparator bench 0.5 pF MIM loads on the residue
+   * - OTA outputs (ota and ota_s1_loop benches)
+     - the next stage's own subcircuit in its sampling phase (stage 2 for ota_s1, a quarter-scale
+       stage for ota_s2 and ota_sq), its comparators in reset; in the start-up bench and in the
+       model's OTA block deck MIM capacitors equal to the next stage's sampling capacitors stand
+       in for it
 
 The ramp bench converts the centres of codes round(255 i / 31), i = 0 to 31, one a period, then
 raises TEST in the middle of a frame while six more levels step unevenly. The power bench converts

@@ -28,5 +28,5 @@ along its bottom edge.
 
 .. figure:: plots/layout_stage1.png
 
-   The drawn stage-1 core (72944 um2): switch strip along the bottom, capacitor array above it,
+   The drawn stage-1 core (77661 um2): switch strip along the bottom, capacitor array above it,
    OTA at the right, the two comparators below the strip's left end. Drawn layout.

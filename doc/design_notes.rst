@@ -87,9 +87,24 @@ Phase margin against the real next stage
    the ota bench 67.3 and 73.8 deg at ff_hot and tt. The cell grew from 18697 to 21635 um2 and
    the core from 72944 to 77661 um2. Stage-1 settling at ff_hot improved from 29.0 to 19.5 ns,
    because the residue no longer rings.
+   Attempt 1, ota_s2 and ota_sq: on a quarter-scale stage their loop margins at ff_hot were
+   54.5 and 54.2 deg. A longer resistor alone topped out near 63 deg for ota_s2 and 60 deg for
+   ota_sq before the zero fell below crossover and took ss_cold down with it (53 to 61 deg for
+   ota_sq), so both Miller capacitors grew a little as well: ota_s2 has 33 um resistors (about
+   3940 ohm) and 12 x 13 um units (0.64 pF), ota_sq a 40 um resistor (about 9490 ohm) and a
+   13 x 15 um unit (0.40 pF). The ota bench gives 64.8 and 64.5 deg at ff_hot and 73.3 and
+   69.7 deg at ss_cold. The larger Miller capacitor costs ota_sq differential slew: 77 V/us at
+   ss_cold against 87 before and the plan's 100 V/us budget, which no row holds.
    The ota bench's clocked figures are now read 0.5 ns before the load's early phase falls: at
    that edge the load's top-plate switch kicks the output common mode by about 7 mV, and reading
-   through it moved the checked common mode 78 mV from the operating point's.
+   through it moved the checked common mode 78 mV from the operating point's. With the loads on
+   the bench's shared VCM the same check still failed at ss_cold and ss_hot (up to 30 mV after a
+   full-scale reversal): each load returns charge to VCM at its phase edges, in proportion to its
+   last decision, and the 25 ohm source let that kick move the common-mode reference of the OTA
+   under test. A scratch run with a stiff VCM, and one with the loads' comparators held in reset,
+   both met the check. The load stages now take VCM from a source of their own, and the worst
+   shift is 9.4 mV (ss_hot), against 5.3 mV with the stand-ins. The shared-VCM case stays covered
+   by the stage1, settling and ramp benches, which run the converter's own wiring.
 
 Test benches
 ------------

@@ -233,3 +233,9 @@ yet says so, and its row stands in signoff/pending.
      - logic_bench: the release_phases case releases RST_N at eight phases of CLK, four within
        2 ns of a rising edge, and checks the zeros and every code after each; logic_reset still
        fails on any unknown DOUT bit
+   * - R32
+     - OTA phase margin judged on MIM stand-ins carrying under half the next stage's load; on the
+       real stage, 51 to 55 deg at ff_hot
+     - high
+     - benches load each OTA with its next stage; nulling resistors and Miller capacitors resized
+     - ota_phase_margin and ota_s1_loop_phase_margin at every corner; make crossings

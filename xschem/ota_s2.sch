@@ -504,17 +504,17 @@ C {devices/lab_pin.sym} 800 1420 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {as M7P} 820 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 1420 0 0 {name=RZP
 W=1.41
-L=22
+L=33
 model=res_high_po
 spiceprefix=X
 mult=2}
 C {devices/lab_pin.sym} 1120 1390 0 1 {name=l109 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 1120 1450 0 1 {name=l110 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 1100 1420 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {about 2810 ohm, 2.4/gm of M5: left half-plane zero, holds 60 deg at ff_hot with low poly} 1160 1460 0 0 0.15 0.15 {}
+T {about 3940 ohm: left half-plane zero near crossover, 65 deg at ff_hot with low poly on the stageq load; longer costs margin at ss_cold} 1160 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1640 0 0 {name=RZN
 W=1.41
-L=22
+L=33
 model=res_high_po
 spiceprefix=X
 mult=2}
@@ -522,11 +522,11 @@ C {devices/lab_pin.sym} 100 1610 0 1 {name=l112 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 100 1670 0 1 {name=l113 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 80 1640 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {as RZP} 140 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1640 0 0 {name=CCP model=cap_mim_m3_1 W=12 L=12 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1640 0 0 {name=CCP model=cap_mim_m3_1 W=12 L=13 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1610 0 1 {name=l115 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 440 1670 0 1 {name=l116 sig_type=std_logic lab=outp}
-T {miller 0.60 pF: unity gain near 180 MHz at tt} 480 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=CCN model=cap_mim_m3_1 W=12 L=12 MF=2 spiceprefix=X}
+T {miller 0.64 pF: the resistor alone tops out near 63 deg at ff_hot} 480 1680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1640 0 0 {name=CCN model=cap_mim_m3_1 W=12 L=13 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1610 0 1 {name=l117 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 780 1670 0 1 {name=l118 sig_type=std_logic lab=outn}
 T {as CCP} 820 1680 0 0 0.15 0.15 {}

@@ -118,9 +118,9 @@ holds an untied substrate node.
 |---|---|---|---|---|---|---|
 | comp | 280.7 um2 | decision time at 5 mV overdrive on sw_s1's encoder load | < 2 ns | 1.16 ns | 1.66 ns | 0.89 ns |
 | cap_s1 | 6521 um2 | Cs/Cf - 1, + side and - side, AC on the extraction | +-0.1 % | -0.020 / -0.013 % | -0.018 / -0.012 % | -0.023 / -0.015 % |
-| ota_s1 | 18697 um2 | loop phase margin at beta 0.45 on its stage-2 load | >= 60 deg | 70.7 deg | 81.9 deg | 60.4 deg |
+| ota_s1 | 21635 um2 | loop phase margin at beta 0.45, stage 2 in its sampling phase as load | >= 60 deg | 75.0 deg | 76.1 deg | 67.0 deg |
 | sw_s1 | 6958 um2 | sampling time constant into cap_s1's load, from a step | <= 1 ns | 0.454 ns | 0.625 ns | 0.401 ns |
-| stage1 | 72944 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | -0.028 % | +0.057 % | -0.056 % |
+| stage1 | 77661 um2 | residue gain error in the D = 0 region, no mismatch | +-0.20 % | -0.028 % | +0.056 % | -0.057 % |
 
 The comparator places its signal and threshold pairs in one row (dummy, M1, M3, M5, M4, M2,
 dummy), so each latch branch takes one device on either side of the axis, and the latch, SR
@@ -206,24 +206,26 @@ The plot is drawn by `python3 -m siacor.plots` from the ramp bench's run folder 
 (`signoff sim signoff/siacor.toml ramp --corner tt`), made on the schematic before comp and
 cap_s1 were drawn; the extracted run gives the same codes.
 
-OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` on the schematic. Slew
-is the slower edge of the differential output, 20 to 80 %, and the supply current is the average
-of a clocked transient.
+OTA variants at tt, from `signoff sim signoff/siacor.toml ota --corner tt` (ota_s1 extracted,
+ota_s2 and ota_sq schematic), each OTA loaded by its next stage in its sampling phase. Slew is the
+slower edge of the differential output, 20 to 80 %, and the supply current is the average of a
+clocked transient.
 
 | figure | ota_s1 | ota_s2 | ota_sq | plan's budget |
 |---|---|---|---|---|
-| DC gain, worst of three points | 74.4 dB | 74.7 dB | 75.4 dB | >= 66 dB |
-| loop phase margin at beta 0.45 | 73.4 deg | 74.5 deg | 73.1 deg | >= 60 deg |
-| common-mode loop phase margin | 85.3 deg | 91.5 deg | 97.3 deg | >= 45 deg |
-| unity-gain frequency | 213 MHz | 222 MHz | 193 MHz | >= 150 MHz |
-| loop crossover | 98 MHz | 102 MHz | 95 MHz | |
-| differential slew | 134 V/us | 130 V/us | 106 V/us | >= 100 V/us |
-| supply current | 1.02 mA | 0.50 mA | 0.25 mA | <= 1.1, 0.6, 0.3 mA |
-| input capacitance per side (AC, at crossover) | 37 fF | 18 fF | 9 fF | |
+| DC gain, worst of three points | 74.5 dB | 74.8 dB | 75.4 dB | >= 66 dB |
+| loop phase margin at beta 0.45 | 73.8 deg | 70.6 deg | 68.0 deg | >= 60 deg |
+| common-mode loop phase margin | 101.6 deg | 98.6 deg | 101.1 deg | >= 45 deg |
+| unity-gain frequency | 205 MHz | 213 MHz | 157 MHz | >= 150 MHz |
+| loop crossover | 103 MHz | 111 MHz | 85 MHz | |
+| differential slew | 107 V/us | 119 V/us | 89 V/us | >= 100 V/us |
+| supply current | 1.04 mA | 0.50 mA | 0.25 mA | <= 1.1, 0.6, 0.3 mA |
+| input capacitance per side (AC, at crossover) | 55 fF | 19 fF | 9 fF | |
+| nulling resistor, Miller capacitor | 1800 ohm, 1.38 pF | 3940 ohm, 0.64 pF | 9490 ohm, 0.40 pF | |
 
-At ss_cold and ss_hot the differential slew of ota_sq is 89 and 91 V/us, below the plan's
-100 V/us budget, which no row holds. Stages 3 to 6 use it, and the ramp converts exactly at
-ss_cold.
+The differential slew of ota_sq is 89 V/us at tt and 77 V/us at ss_cold, below the plan's
+100 V/us budget, which no row holds; its Miller capacitor grew with the real load (0.34 to
+0.40 pF). Stages 3 to 6 use it.
 
 Every block's shortest bench was also run once, outside CI, at seven crossings of the
 specification's ranges that the four sign-off corners leave out (fast and hot at low supply,
