@@ -105,6 +105,14 @@ Phase margin against the real next stage
    both met the check. The load stages now take VCM from a source of their own, and the worst
    shift is 9.4 mV (ss_hot), against 5.3 mV with the stand-ins. The shared-VCM case stays covered
    by the stage1, settling and ramp benches, which run the converter's own wiring.
+   At the crossings (make crossings at commit b95423d, doc/records.rst) every variant keeps at
+   least 63.4 deg (ota_sq at ff_cold) and ota_s1's loop bench at least 67.5 deg, and stage-1
+   settling stays within 33 ns. Two crossings void the ota bench's figures by its own checks,
+   with the circuits unchanged: at ss_cold_rc_low the output common mode of every variant at
+   +-0.8 V sits 24 to 27 mV from the clocked one (the balanced point passes, and the unchecked
+   margins are 73.8 deg or more), and at fs_cold the operating point lands with the outputs
+   about 0.67 V from the clocked common mode, as in the earlier record of that crossing. Both
+   stay listed.
 
 Test benches
 ------------
