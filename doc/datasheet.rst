@@ -312,13 +312,14 @@ Not run, or estimated
 - Only the stage-1 core is drawn. Stages 2 to 6, the flash, the reference network, the bias and
   the clock generator are schematics with estimated wire loads, and the comparators of stages 2 to
   6 and the flash simulate the drawn comparator's extraction.
-- The stage-1 feedback factor read from the core's extraction is 0.4277 against the
+- The stage-1 feedback factor read from the core's extraction is 0.4275 against the
   specification's 0.45, which three layout attempts did not reach (doc/design_notes.rst). The OTA's
   stability rows are held at 0.45, and the stage-1 gain error and settling lines come from the
   extraction itself.
-- At the fs_cold crossing (fs, 1.71 V, -40 C) the ota bench's common-mode loop check voids the
-  figures of ota_s2 and ota_sq, while the start-up bench there holds their output common mode
-  within 11.2 mV. The cause was not found (doc/design_notes.rst). The whole-converter ramp and
-  power benches were not run at the crossings.
+- At two crossings the ota bench voids its own figures: at ss_cold_rc_low (ss, 1.71 V, -40 C,
+  resistors and capacitors low) the output common mode at +-0.8 V sits 24 to 27 mV from the
+  clocked one, and at fs_cold (fs, 1.71 V, -40 C) the operating point lands in a wrong state.
+  The causes were not found (doc/design_notes.rst). The whole-converter ramp and power benches
+  were not run at the crossings.
 - Power-supply rejection, input bandwidth beyond the sampling time constant and clock jitter
   were not simulated.

@@ -230,10 +230,11 @@ The differential slew of ota_sq is 89 V/us at tt and 77 V/us at ss_cold, below t
 Every block's shortest bench was also run once, outside CI, at seven crossings of the
 specification's ranges that the four sign-off corners leave out (fast and hot at low supply,
 passives against transistors, fast and cold, and the skewed sf and fs processes cold), on this
-landing's netlists with the stage-1 core extracted (`make crossings`, doc/records.rst). Every
-judged figure held except one bench check: at fs_cold the ota bench's common-mode loop check
-voids the figures of ota_s2 and ota_sq, while the start-up bench at the same crossing holds
-their output common mode within 11.2 mV (doc/design_notes.rst). It is listed, not mended.
+netlists of commit b95423d with the stage-1 core extracted (`make crossings`, doc/records.rst).
+Every OTA keeps a loop phase margin of at least 63.4 deg there and stage-1 settling stays within
+33 ns. Two crossings void the ota bench's figures by its own checks: at ss_cold_rc_low the output
+common mode at +-0.8 V sits 24 to 27 mV from the clocked one, and at fs_cold the operating point
+lands in a wrong state (doc/design_notes.rst). Both are listed, not mended.
 
 Clock generator at tt on its estimated switch loads, from
 `signoff sim signoff/siacor.toml clkgen --corner tt` on the schematic.
@@ -279,8 +280,8 @@ the run and commit that made them:
 | command | does |
 |---|---|
 | `make comparator300` | the comparator bench with 300 mismatch samples at tt and ss_cold (51 minutes with RECORD_JOBS=8, about 2 hours at the default 3 runs at a time) |
-| `make crossings` | every block's shortest bench once at each crossing corner of records/crossings.toml (about 75 CPU-minutes) |
-| `make records_doc` | writes doc/records.rst from those two runs |
+| `make crossings` | every block's shortest bench once at each crossing corner of records/crossings.toml (about 120 CPU-minutes on an idle machine) |
+| `make records_doc` | writes the two sections of doc/records.rst from those two runs (`records_doc_comparator`, `records_doc_crossings` one each) |
 | `make sine` | a full-scale sine near fs/2 through the whole converter on transistors at tt, 64 coherent samples, written to doc/record_sine.rst with the model's figure (about 15 CPU-minutes) |
 | `make datasheet` | runs the datasheet's benches under build/datasheet and draws doc/plots/ (about 25 CPU-minutes) |
 | `make datasheet_table` | writes the datasheet's electrical table from a whole sign-off run (build/signoff/siacor, or SIGNOFF_RUN) |
