@@ -24,7 +24,7 @@ along its bottom edge.
 .. figure:: plots/settling.png
 
    Stage-1 residue and its error against the 1.6 mV band after the worst of the settling
-   bench's six steps, at ff_hot, the corner of the longest settling. Stage-1 core extracted.
+   bench's six steps, at ss_hot, the corner of the longest settling. Stage-1 core extracted.
 
 .. figure:: plots/layout_stage1.png
 

@@ -24,7 +24,7 @@ sine: all
 DATASHEET := build/datasheet
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
 LOOP_CORNER := ff_hot
-SETTLING_CORNER := ff_hot
+SETTLING_CORNER := ss_hot
 
 # the model runs two decks at a time of its own, hence one corner at a time
 $(DATASHEET)/model/spec/table.md: $(SIGNOFF_DEPS) siacor/model.py siacor/model_blocks.py

@@ -38,18 +38,18 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | stage-1 core extracted | ramp |
 | test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | stage-1 core extracted | ramp |
 | stage1_gain_error (20 samples) | +-0.25 % | -0.131 % | ff_hot | stage-1 core extracted | stage1 |
-| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 29.0 ns | ff_hot | stage-1 core extracted | settling |
+| stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 34.2 ns | ss_hot | stage-1 core extracted | settling |
 | ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.9 dB | ota_s1, ss_hot | ota_s1 extracted | ota |
-| ota_phase_margin (beta 0.45, next stage as load) | >= 60 deg | 60.85 deg | ota_s1, ff_hot | ota_s1 extracted | ota |
-| ota_cm_phase_margin | >= 45 deg | 81.2 deg | ota_s2, ff_hot | ota_s1 extracted | ota |
-| startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.6 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
+| ota_phase_margin (beta 0.45, next stage in its sampling phase as load) | >= 60 deg | 64.5 deg | ota_sq, ff_hot | ota_s1 extracted, others schematic | ota |
+| ota_cm_phase_margin | >= 45 deg | 88.7 deg | ota_s2, ff_hot | ota_s1 extracted | ota |
+| startup (output common mode 2 us after a 1 us supply ramp) | <= 50 mV | 11.8 mV | ota_s1, ss_hot | ota_s1 extracted | startup |
 | comparator_high_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | 48.2 mV | ss_cold | stage-1 core extracted | comparator |
 | comparator_low_threshold (mean +- 3 sigma, 20 samples) | +-50 mV | -35.9 mV | ss_cold | stage-1 core extracted | comparator |
-| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.94 mW | tt | stage-1 core extracted | power |
-| sndr near fs/2 | >= 46 dB | 48.85 dB | ss_cold | model | model |
-| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 1.00 mV | ss_cold | model against the stage-1 core extracted | model |
-| sndr_stretch | >= 48 dB | 48.85 dB | ss_cold | model | model |
-| dnl_stretch | <= 0.5 LSB | 0.10 LSB | ff_hot | model | model |
+| supply_power (logic as its gate netlist on transistors) | <= 10 mW | 4.97 mW | tt | stage-1 core extracted | power |
+| sndr near fs/2 | >= 46 dB | 48.80 dB | ss_cold | model | model |
+| model_agreement (stage-1 residue at five inputs) | <= 3 mV | 1.01 mV | ss_cold | model against the stage-1 core extracted | model |
+| sndr_stretch | >= 48 dB | 48.80 dB | ss_cold | model | model |
+| dnl_stretch | <= 0.5 LSB | 0.09 LSB | ff_hot | model | model |
 | logic_bench (cocotb, Icarus, RTL) | 0 failures | 0 | | RTL | logic |
 | logic_reset (unknown DOUT bits after reset, Icarus) | 0 | 0 | | RTL | logic |
 | logic_setup_slack (routed, 5 % derate) | >= 0 ns | 37.7 ns | slow | routed logic | flow |
@@ -61,7 +61,7 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | stage1_dac_state (own row, DAC state against B1B0, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | stage1_codes (own row, B1B0 against the input's region, 20 samples) | 0 | 0 | tt | stage-1 core extracted | stage1 |
 | summing_wiring_gain_error (own row, stage-1 gain error from the core's wiring) | +-0.04 % | +0.0105 % | | stage-1 core extraction | sumnode |
-| summing_feedback_factor (own row) | >= 0.45 | 0.4277, not met, out of reach after three attempts | | stage-1 core extraction | sumnode |
+| summing_feedback_factor (own row) | >= 0.45 | 0.4275, not met, out of reach after three attempts | | stage-1 core extraction | sumnode |
 | summing_vss_balance (own row, SUMP against SUMN to VSS) | <= 3 fF | 2.32 fF | | stage-1 core extraction | sumnode |
 | summing_input_coupling (own row, VINP or VINN to a summing node) | <= 0.2 fF | 0 fF | | stage-1 core extraction | sumnode |
 | untied_substrate (own row, in the core's extraction) | 0 | 0 | | stage-1 core extraction | sumnode |
@@ -89,7 +89,7 @@ and ss_cold is in doc/records.rst.
 
 Not met, and listed in signoff/pending:
 
-- summing_feedback_factor, 0.4277 against 0.45 on the core's extraction. Three layout attempts
+- summing_feedback_factor, 0.4275 against 0.45 on the core's extraction. Three layout attempts
   (doc/design_notes.rst) show it out of reach with this array and OTA: with the OTA's input gates,
   the switch junctions and the plates' own fringe, 0.45 leaves less than 42 fF of wiring per
   summing node, and the array's top-plate tracks alone carry 51 fF. The OTA's stability rows
