@@ -491,3 +491,18 @@ their step control, since their sample counts are the specification's.
 Each figure is the sum over a bench's run folders of the time from its netlist's writing to its
 last output, so it counts wall time of runs that shared the 8 cores. The three planted faults
 took 328 s of wall time against 226 s before.
+
+With every OTA loaded by its next stage
+---------------------------------------
+
+The ota bench now simulates three load stages beside its three OTAs, and one run at tt takes
+about 4 minutes on an idle core against under one minute with the stand-in loads; the planted
+fault miller_half reruns it at every corner. The fresh-clone ``.ci/run`` of commit ab53fc1
+started while the last crossing runs and two datasheet runs still shared the machine, so its
+times are not a record. The drawn cells and the core passed, but siacor ended in ERROR: its
+ramp run at ss_cold was stopped by the sign-off's 30-minute time-out, while the ramp runs at tt,
+ss_hot and ff_hot took 24 to 27 minutes against 11 minutes in the earlier idle run. A ramp run
+at tt made during the crossings took 23 minutes, so the load on the machine accounts for much
+of the growth, but the two causes were not separated. A run of ``.ci/run`` on an idle machine is
+still owed for this landing.
+

@@ -76,10 +76,10 @@ netlist with its extracted wire load drew about 0.05 mW on VDDD against 0.02 mW,
 total is near 4.9 mW. The logic slack comes from the routed layout of the logic block, timed by
 the flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners.
 
-In the fresh-clone run of this landing every stage-1 operating point converged without ngspice's
-transient fallback, so the sign-off's note on it is gone. The stage1 bench still reports a start
-off its initial conditions and judges such a sample after its two warm-up conversions, since
-trial runs at ss_cold with other start settings did fall back (doc/design_notes.rst).
+In the fresh-clone run of this landing an operating point of the stage1 bench and one of the ota
+bench converged only through ngspice's transient fallback (the sign-off's note). The stage1 bench
+reports a start off its initial conditions and judges such a sample after its two warm-up
+conversions; the ota bench checks every clocked and held figure against the operating point.
 
 The comparator rows now come from the comparator bench on the drawn core with its OTA, where the
 previous landing stood in for ota_s1 with resistors. The mismatch draws move with every layout,
@@ -95,12 +95,12 @@ Not met, and listed in signoff/pending:
   summing node, and the array's top-plate tracks alone carry 51 fF. The OTA's stability rows
   are held at 0.45, and the stage-1 gain error and settling rows simulate the extraction.
 
-Fresh-clone `.ci/run`s of commits 3cd9274 and 3a71b93 passed in 33.9 and 36.1 minutes of wall
-time and 222.6 and 236.2 CPU-minutes on 8 cores, past the plan's 30 minutes and 200 CPU-minutes.
-Every bench ran longer than in the previous landing's run, the thresholds bench too, whose
-netlists did not change, and that bench alone on the idle machine now takes 5.8 minutes against
-the 4.5 minutes recorded earlier, so most of the growth is the machine's; no cut was made
-(doc/cpu_time.rst).
+The fresh-clone `.ci/run` of commit ab53fc1, which shared the machine with other runs, did not
+pass: siacor's ramp run at ss_cold hit the sign-off's 30-minute time-out, and the other three
+ramp runs took 24 to 27 minutes against 11 minutes in the previous landing's idle run. The
+figures in the table above come from that run's other benches; the ramp rows hold the previous
+landing's run at ss_cold and this run at tt, ss_hot and ff_hot. An idle-machine run is still owed,
+and the CPU budget of 200 CPU-minutes was already exceeded before this landing (doc/cpu_time.rst).
 
 ### Drawn cells
 
