@@ -37,7 +37,7 @@ signoff/siacor.toml` of this landing in a fresh clone, except as noted below the
 | ramp_typical: code error on the 32-step ramp | <= 1 LSB | 0 LSB | tt | stage-1 core extracted | ramp |
 | ramp_corners: the same at every corner | <= 2 LSB | 0 LSB | every corner | stage-1 core extracted | ramp |
 | test_frames: TEST bits against the probed stage codes | 0 bits | 0 bits, 6 of 6 frames decoded | every corner | stage-1 core extracted | ramp |
-| stage1_gain_error (20 samples) | +-0.25 % | -0.131 % | ff_hot | stage-1 core extracted | stage1 |
+| stage1_gain_error (20 samples) | +-0.25 % | -0.145 % | ff_hot | stage-1 core extracted | stage1 |
 | stage1_settling (last exit from 1.6 mV, worst of six steps) | <= 40 ns | 34.2 ns | ss_hot | stage-1 core extracted | settling |
 | ota_dc_gain (worst of balance and +-0.4 V per side) | >= 66 dB | 70.9 dB | ota_s1, ss_hot | ota_s1 extracted | ota |
 | ota_phase_margin (beta 0.45, next stage in its sampling phase as load) | >= 60 deg | 64.5 deg | ota_sq, ff_hot | ota_s1 extracted, others schematic | ota |
