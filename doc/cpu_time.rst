@@ -503,6 +503,7 @@ times are not a record. The drawn cells and the core passed, but siacor ended in
 ramp run at ss_cold was stopped by the sign-off's 30-minute time-out, while the ramp runs at tt,
 ss_hot and ff_hot took 24 to 27 minutes against 11 minutes in the earlier idle run. A ramp run
 at tt made during the crossings took 23 minutes, so the load on the machine accounts for much
-of the growth, but the two causes were not separated. A run of ``.ci/run`` on an idle machine is
-still owed for this landing.
+of the growth, but the two causes were not separated. The whole script took 95 minutes of wall
+time and 652 CPU-minutes of user time, exit 2; its three planted faults were all caught (670 s).
+A run of ``.ci/run`` on an idle machine is still owed for this landing.
 
