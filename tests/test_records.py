@@ -190,15 +190,21 @@ def test_plan_runs_every_bench_at_every_crossing():
     assert plan == {"ff_cold": ["ota", "comparator", "settling"], "sf_cold": ["ota", "comparator", "settling"]}
 
 
+def sw_tau_crossing(folder, tau, times):
+    """A crossings folder with one sw_tau run at ff_cold and its times.txt."""
+    run = folder / "ff_cold" / "sw_tau" / "spec" / "sw_tau" / "ff_cold"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(f"tau_ns = {tau}\n")
+    (folder / "times.txt").write_text(times)
+    return folder
+
+
 def test_doc_names_a_missed_row_and_a_failed_run(tmp_path):
     comparator = tmp_path / "comparator300"
     for number, (high, low) in enumerate([(1.5, -2.5), (3.5, -0.5), (-2.5, 1.5)], 1):
         write_sample(comparator / "tt", "tt", number, sample_log(high, low))
-    crossings = tmp_path / "crossings"
-    run = crossings / "ff_cold" / "sw_tau" / "spec" / "sw_tau" / "ff_cold"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("tau_ns = 1.25\n")
-    (crossings / "times.txt").write_text("ff_cold sw_tau exit 0 seconds 7\nff_cold ota exit 1 seconds 20\n")
+    crossings = sw_tau_crossing(tmp_path / "crossings", 1.25,
+                                "ff_cold sw_tau exit 0 seconds 7\nff_cold ota exit 1 seconds 20\n")
     out = tmp_path / "records.rst"
     status = records.main(["--root", str(ROOT), "doc", "--comparator", str(comparator), "--samples", "3",
                            "--corners", "tt", "--crossings", str(crossings), "--commit", "abc1234",
@@ -255,11 +261,7 @@ def test_failed_bench_checks_are_listed(tmp_path):
 
 
 def test_doc_writes_one_section_alone(tmp_path):
-    crossings = tmp_path / "crossings"
-    run = crossings / "ff_cold" / "sw_tau" / "spec" / "sw_tau" / "ff_cold"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("tau_ns = 0.75\n")
-    (crossings / "times.txt").write_text("ff_cold sw_tau exit 0 seconds 7\n")
+    crossings = sw_tau_crossing(tmp_path / "crossings", 0.75, "ff_cold sw_tau exit 0 seconds 7\n")
     out = tmp_path / "records_crossings.rst"
     status = records.main(["--root", str(ROOT), "doc", "--crossings", str(crossings), "--commit", "abc1234",
                            "--crossing-corners", "ff_cold", "--benches", "sw_tau", "--out", str(out)])
