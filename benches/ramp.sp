@@ -30,6 +30,12 @@ rtest test_s test 50
 * 12-cycle scratch run moved the stage-6 and flash inputs by under 3 and 6 mV (0.1 mV referred to
 * the input, where 1 LSB is 6.25 mV).
 .option reltol=1e-3 chgtol=1e-13
+* Straight to gmin stepping: the first plain Newton solve of the whole converter fails at every
+* corner, and at ss_cold it sent ngspice round gmin and source stepping three times, 15 minutes
+* before the first time point (a 2 ns scratch run), which left the 54 cycles too little of the
+* sign-off's 30. Without it, that operating point took 3 minutes, and one gmin-stepping pass at
+* the other corners.
+.option noopiter
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddd 0 siacor

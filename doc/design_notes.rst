@@ -632,6 +632,19 @@ OTA node name in the whole-converter benches
    extraction does (xdut.xadc.xs1.xota_cmc), and their read-back stops the run if that name
    ever misses again.
 
+Ramp operating point at ss_cold past the run limit
+   The fresh-clone run of commit ab53fc1 and the CI run after it failed the ramp rows at
+   ss_cold: ngspice had not finished after the sign-off's 30 minutes. The whole converter's
+   first plain Newton solve fails at every corner, and at ss_cold each of three passes went round
+   dynamic gmin, true gmin and source stepping before the operating point held. A 2 ns scratch run
+   of that deck took 14.7 minutes to its first time point, and the whole run 30.0 minutes on
+   this machine beside other jobs (it met every ramp row). The deck now skips the plain Newton
+   solve (noopiter) and starts with gmin stepping, which converges in one pass: 3 minutes to
+   the first time point at ss_cold, and 83 against 213 s, 166 against 188 s and 171 against
+   201 s in the same scratch runs at ss_hot, tt and ff_hot. The whole ramp then took 18.0
+   minutes at ss_cold and 16.9 at ff_hot on a loaded machine, with 0 LSB, no frame or decision
+   error, and every initial condition read back.
+
 Figures that move between identical runs
    Two fresh-clone runs of the same sources gave slightly different figures: the high
    comparator threshold 34.18 and 34.03 mV, supply power 4.939 and 4.953 mW, and the core's own
