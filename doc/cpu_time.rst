@@ -503,7 +503,91 @@ times are not a record. The drawn cells and the core passed, but siacor ended in
 ramp run at ss_cold was stopped by the sign-off's 30-minute time-out, while the ramp runs at tt,
 ss_hot and ff_hot took 24 to 27 minutes against 11 minutes in the earlier idle run. A ramp run
 at tt made during the crossings took 23 minutes, so the load on the machine accounts for much
-of the growth, but the two causes were not separated. The whole script took 95 minutes of wall
+of the growth, but the two causes were not separated there (see below). The whole script took 95 minutes of wall
 time and 652 CPU-minutes of user time, exit 2; its three planted faults were all caught (670 s).
-A run of ``.ci/run`` on an idle machine is still owed for this landing.
+
+The ramp run at ss_cold spent most of its time before its first time point: a 2 ns scratch run
+of its deck took 14.7 minutes to solve the operating point (three passes of gmin and source
+stepping, doc/design_notes.rst). The ramp deck now skips the plain Newton solve, which puts that
+operating point at 3 minutes.
+
+The run of 8508960
+------------------
+
+``.ci/run`` on a fresh clone of commit 8508960, with an empty HOME on the same 8-core machine,
+passed (exit 0): the drawn cells and the core end SIGNOFF PASS and siacor SIGNOFF OPEN on the one
+row in signoff/pending, with all three planted faults caught. It took 96.1 minutes of wall time
+and 664.8 CPU-minutes (39,694 s of user and 192 s of system time of the whole script). Nothing
+else ran on the machine until its last 13 minutes, the planted faults (770 s), which shared it
+with scratch runs. Both figures miss the plan's 30 minutes and 200 CPU-minutes by a factor of
+three; on a 2-core machine of this speed the run would take about five and a half hours, far past
+CI's 120 minutes.
+
+Every bench took two to three times its time in the run of 3a71b93 above (thresholds 14.0
+against 6.8 minutes, power 10.6 against 5.8), and most of that growth is the machine's: the
+stage1 bench at tt with two mismatch samples, run side by side from commit 3cd9274's sources and
+from this landing's, each built on this machine, took 4.6 and 4.3 CPU-minutes, against about 1.6
+for two samples in the run of 3a71b93. The ota bench is the one that grew by design: 21.9 minutes
+over its four runs, against 3.8 minutes for it, the flow, the logic and the sumnode check
+together before, and the planted fault miller_half runs it four times more.
+
+The ramp runs took 21.2 to 26.5 minutes each (ss_cold the longest) against the sign-off's
+default limit of 30 minutes per run, so the ramp bench now states ``minutes = 45`` in
+signoff/siacor.toml. No cut of the benches was made in this landing; the stage1 and comparator
+mismatch runs are still the largest items, and their sample counts are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes in the run of 8508960
+     - in the run of 3a71b93
+   * - stage1
+     - 80
+     - 199.9
+     - 65.7
+   * - comparator
+     - 80
+     - 133.0
+     - 46.7
+   * - ramp
+     - 4
+     - 96.2
+     - 42.4
+   * - settling
+     - 4
+     - 45.9
+     - 15.7
+   * - aperture
+     - 4
+     - 38.4
+     - 16.3
+   * - model
+     - 4
+     - 30.2
+     - 10.1
+   * - ota
+     - 4
+     - 21.9
+     - 3.8 with flow, logic and sumnode
+   * - startup
+     - 4
+     - 16.5
+     - 4.9
+   * - thresholds
+     - 1
+     - 14.0
+     - 6.8
+   * - power
+     - 1
+     - 10.6
+     - 5.8
+   * - flow, logic, sumnode
+     - 6
+     - 4.4
+     - in the ota line
+
+The benches sum to 611 minutes, each summed over its run folders as above while eight runs
+shared the eight cores.
 

@@ -258,8 +258,11 @@ them, failures included:
   converter on transistors at tt, 64 coherent samples, its SNDR beside the model's.
 
 The stage-1 comparators' threshold errors, mean +- 3 sigma, from the 20 samples that CI runs
-(fresh-clone run of commit 3cd9274) and from the 300-sample record (``make comparator300`` at
-commit 39f7a0b, the same netlists; doc/records.rst), both on the extracted core:
+(fresh-clone run of commit 8508960) and from the 300-sample record (``make comparator300`` at
+commit 39f7a0b; doc/records.rst), both on the extracted core. The 300-sample record was made on
+the previous layout, before ota_s1 was redrawn and the core re-placed, and has not been rerun;
+the mismatch draws follow each layout's device order, so the two columns come from different
+draws as well as different sample counts:
 
 .. list-table::
    :header-rows: 1
@@ -272,26 +275,26 @@ commit 39f7a0b, the same netlists; doc/records.rst), both on the extracted core:
      - sigma, 300 (mV)
    * - tt
      - high (+0.2 V)
-     - -44.8 / +44.3
+     - -33.3 / +29.5
      - -26.5 / +28.8
      - 9.2
    * - tt
      - low (-0.2 V)
-     - -35.0 / +26.7
+     - -35.3 / +32.5
      - -29.4 / +25.8
      - 9.2
    * - ss_cold
      - high (+0.2 V)
-     - -46.6 / +48.2
+     - -32.7 / +32.9
      - -26.6 / +31.9
      - 9.8
    * - ss_cold
      - low (-0.2 V)
-     - -35.9 / +24.4
+     - -40.2 / +34.3
      - -32.8 / +25.8
      - 9.8
 
-The 20-sample set holds one sample 3.7 sigma out at ss_cold, which widens its bounds; the
+In the 20-sample sets at tt and ss_cold no sample lies more than 2.2 sigma from its mean. The
 300-sample spread is within the 38 mV that the design budgets for each comparator.
 
 Not run, or estimated

@@ -643,7 +643,9 @@ Ramp operating point at ss_cold past the run limit
    the first time point at ss_cold, and 83 against 213 s, 166 against 188 s and 171 against
    201 s in the same scratch runs at ss_hot, tt and ff_hot. The whole ramp then took 18.0
    minutes at ss_cold and 16.9 at ff_hot on a loaded machine, with 0 LSB, no frame or decision
-   error, and every initial condition read back.
+   error, and every initial condition read back. In the fresh-clone run of 8508960, with every
+   core busy, the four ramp runs took 21.2 to 26.5 minutes, too near the 30-minute default, so
+   the ramp bench is allowed 45 minutes (doc/cpu_time.rst).
 
 Figures that move between identical runs
    Two fresh-clone runs of the same sources gave slightly different figures: the high
