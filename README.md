@@ -96,7 +96,7 @@ Not met, and listed in signoff/pending:
 
 The table's figures come from the fresh-clone `.ci/run` of commit 8508960 with an empty HOME on an
 8-core machine, alone on it except for scratch runs during its last 13 minutes (the planted
-faults). It passed (exit 0) in 96 minutes of wall time and 662 CPU-minutes, far past the plan's
+faults). It passed (exit 0) in 96 minutes of wall time and 665 CPU-minutes, far past the plan's
 30 minutes and 200 CPU-minutes. On this machine the benches run two to three times longer than
 in the runs that doc/cpu_time.rst records for earlier landings, and a stage1 run of commit
 3cd9274's sources takes as long as one of this landing's, so the growth is mostly the
@@ -199,7 +199,8 @@ The ramp bench converts the centres of codes round(255 i / 31), i = 0 to 31, one
 raises TEST in the middle of a frame while six more levels step unevenly. At every corner each
 of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames decode with
 no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
-codes. A run takes about 11 CPU-minutes at tt.
+codes. A run at tt took 11 CPU-minutes on an idle machine in the earlier records and 24 minutes
+with every core busy in the latest CI run (doc/cpu_time.rst).
 
 ![32-step ramp at tt](doc/ramp_tt.png)
 
@@ -264,7 +265,7 @@ fault passes except summing_feedback_factor, listed in signoff/pending as out of
 
 | command | does |
 |---|---|
-| `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (about 11 CPU-minutes) |
+| `make ramp` | builds the netlists, the layouts, the logic model and the stimuli, then runs the 32-step ramp through the whole converter at tt and prints each code against the ideal one (11 to 24 CPU-minutes, see doc/cpu_time.rst) |
 | `make test` | builds the same, runs pytest, then `signoff run` on every configuration in signoff/ (the drawn cells and the core, then siacor), and fails when any of them fails |
 
 `bash .ci/run` installs what the project uses, builds everything from source, runs `make test` and
