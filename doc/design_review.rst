@@ -239,3 +239,11 @@ yet says so, and its row stands in signoff/pending.
      - high
      - benches load each OTA with its next stage; nulling resistors and Miller capacitors resized
      - ota_phase_margin and ota_s1_loop_phase_margin at every corner; make crossings
+   * - R33
+     - the whole-converter operating point at ss_cold takes half the sign-off's 30-minute run
+       limit (three passes of gmin and source stepping), and the ramp rows fail on a time-out
+     - medium
+     - the ramp deck skips the plain Newton solve (3 minutes); the ramp bench is allowed 45
+       minutes
+     - ramp_corners, test_frames and ramp_decision_errors at ss_cold (26.5 minutes in the CI run
+       of 8508960)
