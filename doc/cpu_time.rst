@@ -592,8 +592,7 @@ The benches sum to 611 minutes, each summed over its run folders as above while 
 shared the eight cores.
 
 ``.ci/run`` on a fresh clone of commit 1a6eab1, which adds ``minutes = 45`` to the ramp bench and
-changes documents, passed the same way (exit 0), alone on the machine but for one 14-second scratch
-run near its start, in 94.0 minutes of wall time
-and 665.1 CPU-minutes (39,717 s of user and 187 s of system time). Its ramp runs took 23.9 to
-27.5 minutes (ff_hot the longest), and its planted faults 617 s.
-
+changes documents, passed the same way (exit 0), alone on the machine but for one 14-second
+scratch run near its start, in 94.0 minutes of wall time and 665.1 CPU-minutes (39,717 s of user
+and 187 s of system time). Its ramp runs took 23.9 to 27.5 minutes (ff_hot the longest), and its
+planted faults 617 s.
