@@ -33,8 +33,8 @@ rtest test_s test 50
 * Straight to gmin stepping: the first plain Newton solve of the whole converter fails at every
 * corner, and at ss_cold it sent ngspice round gmin and source stepping three times, 15 minutes
 * before the first time point (a 2 ns scratch run), which left the 54 cycles too little of the
-* sign-off's 30. Without it, that operating point took 3 minutes, and one gmin-stepping pass at
-* the other corners.
+* sign-off's 30. With the plain solve skipped, that operating point took 3 minutes, and one
+* gmin-stepping pass at the other corners.
 .option noopiter
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test

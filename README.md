@@ -83,7 +83,8 @@ conversions; the ota bench checks every clocked and held figure against the oper
 
 The mismatch draws move with every layout, since each drawn cell hands them to its devices in
 its own order: with ota_s1 redrawn and the core re-placed, the worst high comparator moved from
-48.2 mV at ss_cold to -35.0 mV at ss_hot. The 300-sample record at tt and ss_cold in
+48.2 mV at ss_cold (fresh-clone run of 3cd9274, previous layout) to -35.0 mV at ss_hot (run of
+8508960), both on the extracted core. The 300-sample record at tt and ss_cold in
 doc/records.rst was made on the previous layout (commit 39f7a0b) and has not been rerun.
 
 Not met, and listed in signoff/pending:
@@ -200,7 +201,7 @@ raises TEST in the middle of a frame while six more levels step unevenly. At eve
 of the 32 codes equals its ideal value (0, 8, 16, 25, ... 247, 255), all six frames decode with
 no differing bit, and no stage-6 or flash decision contradicts its input. `make ramp` prints the
 codes. A run at tt took 11 CPU-minutes on an idle machine in the earlier records and 24 minutes
-with every core busy in the latest CI run (doc/cpu_time.rst).
+with every core busy in the fresh-clone CI run of 8508960 (doc/cpu_time.rst).
 
 ![32-step ramp at tt](doc/ramp_tt.png)
 
